@@ -1,0 +1,58 @@
+# gd8 build, views and tests
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+KIT := $(PDK_ROOT)/ihp-sg13g2
+
+PYTHON ?= python3
+VENV := build/venv
+VENV_PYTHON := $(VENV)/bin/python
+VENV_STAMP := $(VENV)/.installed
+
+CELLS := gd8_inv_1 gd8_tap_1 gd8_fill_1 gd8_fill_2
+CELLS_STAMP := build/.cells
+GENERATOR := $(shell find src/gd8 -name '*.py' 2>/dev/null) $(wildcard cells/*.spice)
+
+.PHONY: all views test clean kit
+.DELETE_ON_ERROR:
+
+all: kit $(CELLS_STAMP)
+
+kit:
+	@test -d "$(KIT)/libs.tech" || { \
+		echo "error: IHP SG13G2 kit not found at $(KIT); set PDK_ROOT to the folder that holds ihp-sg13g2" >&2; \
+		exit 1; }
+
+# Python environment
+# A change to pyproject.toml rebuilds the venv from scratch, so that no
+# package dropped from the pins survives in it.
+$(VENV_STAMP): pyproject.toml
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	PIP_DISABLE_PIP_VERSION_CHECK=1 $(VENV_PYTHON) -m pip install --no-cache-dir -e .
+	touch $@
+
+# Cells
+$(CELLS_STAMP): $(VENV_STAMP) $(GENERATOR) Makefile | kit
+	PYTHONPATH=src $(VENV_PYTHON) -m gd8.build --out build $(CELLS)
+	touch $@
+
+# Committed views
+views: $(CELLS_STAMP)
+	mkdir -p lef
+	cp build/lef/*.lef lef/
+
+# Tests and sign-off
+# Sign-off runs even when pytest fails, so that one run reports both. pytest
+# exits 5 when it collects nothing, and we say so because the tests folder is
+# never meant to be empty.
+test: kit $(VENV_STAMP)
+	@status=0; \
+	PYTHONPATH=src $(VENV_PYTHON) -m pytest -q tests || { \
+		code=$$?; status=1; \
+		if [ $$code -eq 5 ]; then echo "error: pytest collected no tests" >&2; fi; }; \
+	signoff run signoff/gd8.toml || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build

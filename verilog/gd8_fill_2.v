@@ -1,0 +1,3 @@
+// gd8_fill_2: no logic
+module gd8_fill_2 ();
+endmodule

@@ -1,0 +1,3 @@
+// gd8_tap_1: no logic
+module gd8_tap_1 ();
+endmodule
