@@ -13,7 +13,7 @@ CELLS := gd8_inv_1 gd8_tap_1 gd8_fill_1 gd8_fill_2
 CELLS_STAMP := build/.cells
 GENERATOR := $(shell find src/gd8 -name '*.py' 2>/dev/null) $(wildcard cells/*.spice)
 
-.PHONY: all views test clean kit
+.PHONY: all views picture test clean kit
 .DELETE_ON_ERROR:
 
 all: kit $(CELLS_STAMP)
@@ -41,6 +41,10 @@ $(CELLS_STAMP): $(VENV_STAMP) $(GENERATOR) Makefile | kit
 views: $(CELLS_STAMP)
 	mkdir -p lef
 	cp build/lef/*.lef lef/
+
+# Layout picture for the template document
+picture: $(CELLS_STAMP)
+	PYTHONPATH=src $(VENV_PYTHON) -m gd8.picture build/gds/gd8_inv_1.gds doc/gd8_inv_1.png
 
 # Tests and sign-off
 # Sign-off runs even when pytest fails, so that one run reports both. pytest

@@ -13,7 +13,7 @@ ROW_CELLS = {
 }
 FILL_SITES = {"gd8_fill_1": 1, "gd8_fill_2": 2}
 PLACE_WORK = 20.0
-ROUTE_WORK = 60.0
+ROUTE_WORK = 10.0
 SEED = 1
 
 
@@ -35,11 +35,14 @@ def directions(cell):
     return result
 
 
-def build_cell(name, out, tech, template, cells_dir="cells", route_work=ROUTE_WORK, skip_rules=()):
+def build_cell(name, out, tech, template, cells_dir="cells", route_work=ROUTE_WORK):
     out = Path(out)
     for folder in ("gds", "lef", "log"):
         (out / folder).mkdir(parents=True, exist_ok=True)
     gds_path = out / "gds" / f"{name}.gds"
+    lef_path = out / "lef" / f"{name}.lef"
+    for stale in (gds_path, lef_path):
+        stale.unlink(missing_ok=True)
     log_lines = []
 
     def log(text):
@@ -61,7 +64,7 @@ def build_cell(name, out, tech, template, cells_dir="cells", route_work=ROUTE_WO
         log(f"place: {len(columns)} columns, width {placement.width * techmod.UNIT_NM / 1000:.2f} um, {placement.status}")
         geometry = devices.build(placement, tech, template)
         routing = route.route(
-            geometry, tech, template, cell.ports, work_limit=route_work, seed=SEED, log=log, skip_rules=skip_rules
+            geometry, tech, template, cell.ports, work_limit=route_work, seed=SEED, log=log
         )
         log(
             f"route: {routing.status}, objective {routing.objective:.0f}, "
@@ -70,7 +73,7 @@ def build_cell(name, out, tech, template, cells_dir="cells", route_work=ROUTE_WO
         draw.logic_cell(name, tech, template, geometry, routing, cell.ports, gds_path)
     ports = [p for p in cell.ports]
     text = lef.macro(gds_path, name, ports, directions(cell), tech, template, cell_class)
-    lef.write(out / "lef" / f"{name}.lef", text)
+    lef.write(lef_path, text)
     (out / "log" / f"{name}.log").write_text("\n".join(log_lines) + "\n")
     return log_lines
 

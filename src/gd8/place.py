@@ -145,42 +145,65 @@ def place(columns, ports, tech, template, work_limit=20.0, seed=1, log=print):
     spacing = Spacing.from_rules(tech, template)
     counts = terminal_counts(columns, ports)
     count = len(columns)
-    span = sum(
-        2 * end_extent(spacing, c, template) + spacing.broken + c.length * 2 for c in columns
-    )
+    span = sum(2 * end_extent(spacing, c, template) + spacing.broken + c.length * 2 for c in columns)
+
+    # the gap of every ordered pair for each orientation of its facing fingers
+    tables = {}
+    for i in range(count):
+        for j in range(count):
+            if i == j:
+                continue
+            rows = {}
+            for kind in KINDS:
+                left, right = columns[i].row(kind), columns[j].row(kind)
+                table = {}
+                for left_flip in (False, True):
+                    for right_flip in (False, True):
+                        left_net = None if left is None else (left.source if left_flip else left.drain)
+                        right_net = None if right is None else (right.drain if right_flip else right.source)
+                        table[(left_flip, right_flip)] = row_gap(
+                            spacing, columns[i], columns[j], kind, left_net, right_net, counts, template
+                        )
+                rows[kind] = table
+            tables[(i, j)] = (poly_gap(spacing, columns[i], columns[j], template), rows)
 
     def build_model():
         model = cp_model.CpModel()
-        x = [model.NewIntVar(0, span, f"x{i}") for i in range(count)]
         flip = [{k: model.NewBoolVar(f"flip{i}{k}") for k in KINDS} for i in range(count)]
-        width = model.NewIntVar(0, span, "width")
-        arcs = []
+        arcs, gaps, firsts, lasts = {}, {}, [], []
+        circuit = []
         for i in range(count):
             first = model.NewBoolVar(f"first{i}")
             last = model.NewBoolVar(f"last{i}")
-            arcs.append((count, i, first))
-            arcs.append((i, count, last))
-            model.Add(x[i] >= end_extent(spacing, columns[i], template)).OnlyEnforceIf(first)
-            model.Add(width >= x[i] + end_extent(spacing, columns[i], template)).OnlyEnforceIf(last)
+            firsts.append(first)
+            lasts.append(last)
+            circuit += [(count, i, first), (i, count, last)]
+        for (i, j), (poly, rows) in tables.items():
+            arc = model.NewBoolVar(f"arc{i}_{j}")
+            arcs[(i, j)] = arc
+            circuit.append((i, j, arc))
+            least = max([poly] + [min(t.values()) for t in rows.values()])
+            most = max([poly] + [max(t.values()) for t in rows.values()])
+            gap = model.NewIntVar(0, most, f"gap{i}_{j}")
+            gaps[(i, j)] = gap
+            model.Add(gap >= least).OnlyEnforceIf(arc)
+            model.Add(gap == 0).OnlyEnforceIf(arc.Not())
+            for kind, table in rows.items():
+                for (left_flip, right_flip), value in table.items():
+                    if value <= least:
+                        continue
+                    literals = [
+                        arc,
+                        flip[i][kind] if left_flip else flip[i][kind].Not(),
+                        flip[j][kind] if right_flip else flip[j][kind].Not(),
+                    ]
+                    model.Add(gap >= value).OnlyEnforceIf(literals)
+        model.AddCircuit(circuit)
+
+        # a mirrored row is the same placement, so the lower index goes first
         for i in range(count):
-            for j in range(count):
-                if i == j:
-                    continue
-                arc = model.NewBoolVar(f"arc{i}_{j}")
-                arcs.append((i, j, arc))
-                model.Add(x[j] - x[i] >= poly_gap(spacing, columns[i], columns[j], template)).OnlyEnforceIf(arc)
-                for kind in KINDS:
-                    left, right = columns[i].row(kind), columns[j].row(kind)
-                    for left_flip in (False, True):
-                        for right_flip in (False, True):
-                            left_net = None if left is None else (left.source if left_flip else left.drain)
-                            right_net = None if right is None else (right.drain if right_flip else right.source)
-                            gap = row_gap(spacing, columns[i], columns[j], kind, left_net, right_net, counts, template)
-                            literals = [arc]
-                            literals.append(flip[i][kind] if left_flip else flip[i][kind].Not())
-                            literals.append(flip[j][kind] if right_flip else flip[j][kind].Not())
-                            model.Add(x[j] - x[i] >= gap).OnlyEnforceIf(literals)
-        model.AddCircuit(arcs)
+            for j in range(i):
+                model.AddBoolOr([firsts[i].Not(), lasts[j].Not()])
 
         # symmetric fingers gain nothing from a flip
         for i, column in enumerate(columns):
@@ -188,9 +211,14 @@ def place(columns, ports, tech, template, work_limit=20.0, seed=1, log=print):
                 finger = column.row(kind)
                 if finger is None or finger.source == finger.drain:
                     model.Add(flip[i][kind] == 0)
-        return model, x, flip, width
 
-    def solve(model, stage):
+        width = (
+            sum(gaps.values())
+            + sum(end_extent(spacing, columns[i], template) * (firsts[i] + lasts[i]) for i in range(count))
+        )
+        return model, flip, arcs, firsts, width
+
+    def solve(model, stage, hint=None):
         solver = cp_model.CpSolver()
         solver.parameters.num_workers = 1
         solver.parameters.random_seed = seed
@@ -203,15 +231,38 @@ def place(columns, ports, tech, template, work_limit=20.0, seed=1, log=print):
         return solver, name
 
     # stage 1: width
-    model, x, flip, width = build_model()
+    model, flip, arcs, firsts, width = build_model()
     model.Minimize(width)
     solver, status_width = solve(model, "width")
-    best_width = solver.Value(width)
+    best_width = round(solver.ObjectiveValue())
     work = solver.deterministic_time
+    hint_arcs = {key: solver.Value(arc) for key, arc in arcs.items()}
+    hint_firsts = [solver.Value(f) for f in firsts]
+    hint_flips = [{k: solver.Value(f[k]) for k in KINDS} for f in flip]
 
     # stage 2: net spans at that width
-    model, x, flip, width = build_model()
+    model, flip, arcs, firsts, width = build_model()
     model.Add(width <= best_width)
+    x = [model.NewIntVar(0, span, f"x{i}") for i in range(count)]
+    for i in range(count):
+        model.Add(x[i] == end_extent(spacing, columns[i], template)).OnlyEnforceIf(firsts[i])
+    for (i, j), arc in arcs.items():
+        poly, rows = tables[(i, j)]
+        model.Add(x[j] - x[i] >= max([poly] + [min(t.values()) for t in rows.values()])).OnlyEnforceIf(arc)
+        for kind, table in rows.items():
+            for (left_flip, right_flip), value in table.items():
+                literals = [
+                    arc,
+                    flip[i][kind] if left_flip else flip[i][kind].Not(),
+                    flip[j][kind] if right_flip else flip[j][kind].Not(),
+                ]
+                model.Add(x[j] - x[i] >= value).OnlyEnforceIf(literals)
+    for key, arc in arcs.items():
+        model.AddHint(arc, hint_arcs[key])
+    for i in range(count):
+        model.AddHint(firsts[i], hint_firsts[i])
+        for kind in KINDS:
+            model.AddHint(flip[i][kind], hint_flips[i][kind])
     spans = []
     nets = {}
     for i, column in enumerate(columns):
@@ -231,7 +282,8 @@ def place(columns, ports, tech, template, work_limit=20.0, seed=1, log=print):
             model.Add(low <= x[i])
             model.Add(high >= x[i])
         spans.append(high - low)
-    model.Minimize(sum(spans) if spans else width)
+    if spans:
+        model.Minimize(sum(spans))
     solver, status_span = solve(model, "span")
     work += solver.deterministic_time
 
@@ -240,7 +292,7 @@ def place(columns, ports, tech, template, work_limit=20.0, seed=1, log=print):
         for i in range(count)
     ]
     placed.sort(key=lambda p: p.x)
-    used = solver.Value(width)
+    used = best_width
     sites = -(-used // template.site_width)
     cell_width = sites * template.site_width
     shift = (cell_width - used) // 2

@@ -3,13 +3,14 @@
 The grid has Metal1 nodes at every column of interest (contacts, gate contacts, Metal2
 tracks) on the seven Metal1 tracks, Metal1 edges along tracks and up contact and Metal2
 columns, Via1 and Metal2 on the Metal2 tracks, and a choice of poly contacts per gate.
-Each element carries its drawn shapes. Two elements whose shapes overlap may only carry
-one net; two whose shapes are closer than a spacing rule may not both be used, whatever
-their nets, which also keeps notches out. Each net is connected by an integer flow from
-one terminal to the others. Minimum-area rules are added as cuts when a solution breaks
-them, and the model is solved again.
+Each element carries its drawn shapes. Two elements that touch, or that sit closer than
+a spacing rule, never carry two nets; within one net, such a pair needs an element that
+fills the gap. An integer flow joins each net's terminals. A shortest-path routing, one
+net at a time, gives the solver its starting point. Minimum-area faults, spacing faults
+inside a net and floating pieces found in a solution come back as cuts for another round.
 """
 
+import heapq
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
@@ -33,7 +34,7 @@ ACCESS_REWARD = 120
 VIA_COST = 150
 METAL2_FACTOR = 3
 OFFSET_PAD_COST = 5
-AREA_CUT_ROUNDS = 30
+CUT_ROUNDS = 30
 
 
 class RoutingError(Exception):
@@ -95,7 +96,7 @@ def relation(first, second, spacing):
         other = second.shapes.get(layer)
         if not other:
             continue
-        limit = spacing[layer] ** 2
+        limit = spacing.get(layer, 0) ** 2
         for a in rects:
             for b in other:
                 gap, touch = rect_gap(a, b)
@@ -120,7 +121,6 @@ class Grid:
         self.elements = []
         self.by_key = {}
         self.spacing = {layer: tech.rule(rule) for layer, rule in SPACING_RULES.items()}
-        self.spacing["Metal2"] = tech.rule("M2.b")
         self.build()
 
     def add(self, element):
@@ -233,8 +233,7 @@ class Grid:
         for gate in self.geometry.gates:
             half = gate.length // 2
             pad = max(t.pad_half, half)
-            column_offset = half + tech.rule("Cnt.f") + t.contact // 2
-            shift = max(0, tech.rule("M1.b") + pad_m1 - (column_offset - wire))
+            shift = pad_shift(tech, t, gate.length)
             offsets = [0]
             if 0 < shift <= pad + half - tech.rule("Cnt.d"):
                 offsets += [-shift, shift]
@@ -281,7 +280,7 @@ class Grid:
 
     def relations(self):
         """Pairs of elements that touch or must stay apart, found through a coarse bucket grid."""
-        reach = max(self.spacing.values())
+        reach = max(self.spacing.values(), default=0)
         bucket = 200
         buckets = {}
         boxes = []
@@ -330,6 +329,13 @@ class Grid:
         return sorted(found or ())
 
 
+def pad_shift(tech, template, length):
+    """How far a gate contact moves so that its Metal1 keeps M1.b from one contact column."""
+    pad_m1 = template.contact // 2 + tech.rule("M1.c1")
+    column_offset = length // 2 + tech.rule("Cnt.f") + template.contact // 2
+    return max(0, tech.rule("M1.b") + pad_m1 - (column_offset - tech.rule("M1.a") // 2))
+
+
 def terminals_of(grid, net):
     result = []
     if net in SUPPLIES:
@@ -343,11 +349,10 @@ def terminals_of(grid, net):
     return result
 
 
-def route(geometry, tech, template, ports, work_limit=60.0, seed=1, log=print, skip_rules=()):
+def route(geometry, tech, template, ports, work_limit=60.0, seed=1, log=print):
     grid = Grid(geometry, tech, template, ports)
     elements = grid.elements
     nets = sorted({s.net for s in geometry.strips} | {g.net for g in geometry.gates} | set(ports))
-    net_index = {net: i + 1 for i, net in enumerate(nets)}
     relations = grid.relations()
     log(f"route: {len(elements)} elements, {len(relations)} pairs, {len(nets)} nets")
 
@@ -358,15 +363,22 @@ def route(geometry, tech, template, ports, work_limit=60.0, seed=1, log=print, s
             strip_nodes[("n1", strip.x, k)] = i
         for k in strip.tracks[:-1]:
             strip_nodes[("v1", strip.x, k)] = i
+    fixed_net = {}
+    for index, element in enumerate(elements):
+        if element.kind in ("rail", "strip", "gate"):
+            fixed_net[index] = element.net
+        elif element.key in strip_nodes:
+            fixed_net[index] = geometry.strips[strip_nodes[element.key]].net
 
     # windows
+    terminals = {}
     windows = {}
     for net in nets:
-        terminals = terminals_of(grid, net)
-        if not terminals:
+        found = terminals_of(grid, net)
+        if not found:
             raise RoutingError(f"net {net} has no terminal in the layout")
         xs = []
-        for kind, ref in terminals:
+        for kind, ref in found:
             if kind == "rail":
                 xs += [0, geometry.width]
             elif kind == "strip":
@@ -374,83 +386,98 @@ def route(geometry, tech, template, ports, work_limit=60.0, seed=1, log=print, s
             else:
                 xs.append(geometry.gates[ref].x)
         margin = 2 * template.m2_pitch
-        windows[net] = (min(xs) - margin, max(xs) + margin, terminals)
+        windows[net] = (min(xs) - margin, max(xs) + margin)
+        terminals[net] = found
 
-    def element_x(element):
+    # fixed shapes among themselves
+    for i, j, kind, bridges in relations:
+        if i in fixed_net and j in fixed_net:
+            rule = spacing_rule(elements[i], elements[j], grid) if kind == "apart" else "short"
+            if fixed_net[i] != fixed_net[j]:
+                raise RoutingError(f"fixed shapes {elements[i].key} and {elements[j].key} break {rule}")
+            if kind == "apart" and not bridges:
+                raise RoutingError(f"fixed shapes {elements[i].key} and {elements[j].key} break {rule}")
+
+    # which nets may use each element: inside the window, and clear of fixed shapes of other nets
+    allowed = {}
+    for index, element in enumerate(elements):
+        if index in fixed_net:
+            continue
         rects = [r for rs in element.shapes.values() for r in rs]
-        return min(r[0] for r in rects), max(r[2] for r in rects)
+        low, high = min(r[0] for r in rects), max(r[2] for r in rects)
+        if element.key[0] == "pad":
+            allowed[index] = {geometry.gates[element.column].net}
+        else:
+            allowed[index] = {n for n in nets if high >= windows[n][0] and low <= windows[n][1]}
+    for i, j, kind, bridges in relations:
+        for a, b in ((i, j), (j, i)):
+            if a in fixed_net and b in allowed:
+                net = fixed_net[a]
+                allowed[b] &= {net}
+                if kind == "apart" and not bridges:
+                    allowed[b].discard(net)
 
     cuts = []
     rounds = 0
     total_work = 0.0
+    hint = greedy(grid, nets, terminals, allowed, fixed_net, relations, strip_nodes, log)
     while True:
         rounds += 1
         model = cp_model.CpModel()
         use = {}
         for index, element in enumerate(elements):
-            if element.kind in ("rail", "strip", "gate"):
+            if index in fixed_net:
+                if element.kind not in ("rail", "strip", "gate"):
+                    use[(fixed_net[index], index)] = 1
                 continue
-            if element.key in strip_nodes:
-                net = geometry.strips[strip_nodes[element.key]].net
-                use[(net, index)] = 1
+            for net in sorted(allowed[index]):
+                use[(net, index)] = model.NewBoolVar(f"u_{net}_{index}")
+        nets_of = {}
+        for (net, index) in use:
+            nets_of.setdefault(index, []).append(net)
+        net_number = {net: k + 1 for k, net in enumerate(nets)}
+        occupied, owner = {}, {}
+        for index, members in nets_of.items():
+            terms = [(n, use[(n, index)]) for n in members]
+            if len(terms) == 1 and isinstance(terms[0][1], int):
+                occupied[index], owner[index] = 1, net_number[terms[0][0]]
                 continue
-            low, high = element_x(element)
-            for net in nets:
-                window = windows[net]
-                if element.kind == "edge" and element.key[0] == "pad":
-                    if geometry.gates[element.column].net != net:
-                        continue
-                elif high < window[0] or low > window[1]:
-                    continue
-                use[(net, index)] = model.NewBoolVar(f"u{net}_{index}")
-
-        by_element = {}
-        for (net, index), var in use.items():
-            by_element.setdefault(index, []).append((net, var))
-        occupied = {}
-        owner = {}
-        for index, element in enumerate(elements):
-            if element.kind in ("rail", "strip", "gate"):
-                occupied[index] = 1
-                owner[index] = net_index[element.net]
-                continue
-            pairs = by_element.get(index, [])
-            if not pairs:
-                occupied[index] = 0
-                owner[index] = 0
-                continue
-            if len(pairs) == 1 and isinstance(pairs[0][1], int):
-                occupied[index] = 1
-                owner[index] = net_index[pairs[0][0]]
-                continue
-            model.AddAtMostOne(v for _, v in pairs)
-            occupied[index] = sum(v for _, v in pairs)
-            owner[index] = sum(net_index[n] * v for n, v in pairs)
+            occupied[index] = model.NewBoolVar(f"o_{index}")
+            owner[index] = model.NewIntVarFromDomain(
+                cp_model.Domain.FromValues([0] + [net_number[n] for n, _ in terms]), f"w_{index}"
+            )
+            model.AddExactlyOne([occupied[index].Not()] + [v for _, v in terms])
+            model.Add(owner[index] == sum(net_number[n] * v for n, v in terms))
 
         # shorts and spacing, each tagged with the rule it encodes
-        # Within one net, two shapes closer than the spacing rule must be joined by an
-        # element that fills the gap between them; with none that could, they stay apart.
+        # Two elements that touch, or sit closer than a spacing rule, never carry two nets.
+        # Within one net, two shapes closer than the rule must be joined by an element
+        # that fills the gap between them; with none that could, they stay apart.
         for i, j, kind, bridges in relations:
-            ei, ej = elements[i], elements[j]
-            rule = spacing_rule(ei, ej, grid) if kind == "apart" else "short"
-            if rule in skip_rules:
+            if i not in occupied or j not in occupied:
+                # beside a fixed shape of its own net, an element needs a filler
+                fixed, loose = (i, j) if j in occupied else (j, i)
+                if kind == "apart" and fixed in fixed_net and (fixed_net[fixed], loose) in use:
+                    net = fixed_net[fixed]
+                    fill = [use[(net, b)] for b in bridges if (net, b) in use]
+                    rule = spacing_rule(elements[i], elements[j], grid)
+                    model.Add(use[(net, loose)] <= sum(fill)).WithName(rule)
                 continue
             if isinstance(owner[i], int) and isinstance(owner[j], int):
-                if owner[i] and owner[j] and owner[i] != owner[j]:
-                    raise RoutingError(f"fixed shapes {ei.key} and {ej.key} break {rule}")
-                if kind == "touch" or not (owner[i] and owner[j]) or bridges:
+                continue
+            rule = spacing_rule(elements[i], elements[j], grid) if kind == "apart" else "short"
+            literals = [x for x in (occupied[i], occupied[j]) if not isinstance(x, int)]
+            model.Add(owner[i] == owner[j]).WithName(rule).OnlyEnforceIf(literals)
+            if kind != "apart":
+                continue
+            for net in set(nets_of.get(i, [])) & set(nets_of.get(j, [])):
+                ui, uj = use[(net, i)], use[(net, j)]
+                if isinstance(ui, int) and isinstance(uj, int):
                     continue
-                raise RoutingError(f"fixed shapes {ei.key} and {ej.key} break {rule}")
-            both = model.NewBoolVar("")
-            model.Add(occupied[i] + occupied[j] - 1 <= both)
-            model.Add(owner[i] == owner[j]).WithName(rule).OnlyEnforceIf(both)
-            if kind == "apart":
-                if bridges:
-                    model.Add(sum(occupied[b] for b in bridges) >= 1).WithName(rule).OnlyEnforceIf(both)
-                else:
-                    model.Add(both == 0).WithName(rule)
+                fill = [use[(net, b)] for b in bridges if (net, b) in use]
+                model.Add(ui + uj - 1 <= sum(fill)).WithName(rule)
 
-        # nodes follow their edges
+        # nodes follow their edges, and an edge needs its nodes
         incident = {}
         for index, element in enumerate(elements):
             if element.kind == "edge":
@@ -458,26 +485,26 @@ def route(geometry, tech, template, ports, work_limit=60.0, seed=1, log=print, s
                     incident.setdefault(end, []).append(index)
         node_index = {e.key: i for i, e in enumerate(elements) if e.kind == "node"}
         for key, index in node_index.items():
-            for net, var in by_element.get(index, []):
-                edges = [use[(net, e)] for e in incident.get(key, []) if (net, e) in use]
+            for net in nets_of.get(index, []):
+                var = use[(net, index)]
                 if isinstance(var, int):
                     continue
+                edges = [use[(net, e)] for e in incident.get(key, []) if (net, e) in use]
                 if not edges:
                     model.Add(var == 0)
                     continue
                 for edge in edges:
-                    if not isinstance(edge, int):
-                        model.Add(var >= edge)
+                    model.Add(var >= edge)
                 model.Add(var <= sum(edges))
         for index, element in enumerate(elements):
             if element.kind != "edge":
                 continue
             for end in element.ends:
-                if end not in node_index:
-                    continue
-                for net, var in by_element.get(index, []):
-                    if (net, node_index[end]) not in use and not isinstance(var, int):
-                        model.Add(var == 0)
+                if end in node_index:
+                    for net in nets_of.get(index, []):
+                        var = use[(net, index)]
+                        if (net, node_index[end]) not in use and not isinstance(var, int):
+                            model.Add(var == 0)
 
         # one gate contact per gate
         for gate in geometry.gates:
@@ -487,18 +514,16 @@ def route(geometry, tech, template, ports, work_limit=60.0, seed=1, log=print, s
                 raise RoutingError(f"gate {gate.index} ({gate.net}) has no legal contact position")
             model.AddExactlyOne(pads)
 
-        # connectivity by flow
-        # The root terminal sends one unit to every other terminal and to every node that
-        # the net uses, so no piece of a net can float apart from the rest.
+        # terminals joined by flow
+        # A pin net also sends a unit to every node it uses: its access reward would
+        # otherwise pull out pieces that float free. Other nets get cuts for such pieces.
         for net in nets:
-            terminals = windows[net][2]
-            root = terminals[0]
-            sinks = {}
-            for key, index in node_index.items():
-                if (net, index) in use and key not in strip_nodes:
-                    sinks[key] = use[(net, index)]
-            for terminal in terminals[1:]:
-                sinks[terminal] = 1
+            found = terminals[net]
+            sinks = {t: 1 for t in found[1:]}
+            if net in ports and net not in SUPPLIES:
+                for key, index in node_index.items():
+                    if (net, index) in use and key not in strip_nodes:
+                        sinks[key] = use[(net, index)]
             capacity = len(sinks)
             if capacity == 0:
                 continue
@@ -514,21 +539,21 @@ def route(geometry, tech, template, ports, work_limit=60.0, seed=1, log=print, s
                 a, b = (map_end(end, strip_nodes) for end in element.ends)
                 balance.setdefault(a, []).append(-flow)
                 balance.setdefault(b, []).append(flow)
-            for terminal in terminals:
+            for terminal in found:
                 if terminal not in balance:
                     raise RoutingError(f"net {net}: terminal {terminal} has no reachable edge")
             for node, flows in balance.items():
-                if node == root:
+                if node == found[0]:
                     model.Add(sum(flows) == -sum(sinks.values()))
                 else:
                     model.Add(sum(flows) == sinks.get(node, 0))
 
-        # area cuts from earlier rounds
-        for rule, net, island, boundary in cuts:
+        # cuts from earlier rounds
+        for rule, net, island, boundary, need in cuts:
             model.Add(
                 sum(use[(net, b)] for b in boundary)
-                + sum(1 - use[(net, e)] for e in island if not isinstance(use[(net, e)], int))
-                >= 1
+                + need * sum(1 - use[(net, e)] for e in island if not isinstance(use[(net, e)], int))
+                >= need
             ).WithName(rule)
 
         # objective
@@ -547,6 +572,8 @@ def route(geometry, tech, template, ports, work_limit=60.0, seed=1, log=print, s
             model.Add(reward <= sum(points))
             terms.append(-ACCESS_REWARD * reward)
         model.Minimize(sum(terms))
+        if hint:
+            complete_hint(model, use, hint, seed)
 
         solver = cp_model.CpSolver()
         solver.parameters.num_workers = 1
@@ -555,21 +582,25 @@ def route(geometry, tech, template, ports, work_limit=60.0, seed=1, log=print, s
         status = solver.Solve(model)
         total_work += solver.deterministic_time
         name = solver.StatusName(status)
-        log(f"route round {rounds}: {name}, objective {solver.ObjectiveValue() if status in (cp_model.OPTIMAL, cp_model.FEASIBLE) else 'none'}, work {solver.deterministic_time:.2f}")
-        if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        solved = status in (cp_model.OPTIMAL, cp_model.FEASIBLE)
+        log(f"route round {rounds}: {name}, objective {solver.ObjectiveValue() if solved else 'none'}, "
+            f"work {solver.deterministic_time:.2f}")
+        if not solved:
             raise RoutingError(f"routing found no layout ({name})")
 
-        used = []
-        for (net, index), var in use.items():
-            if isinstance(var, int) or solver.Value(var):
-                used.append((elements[index], net))
-        new_cuts = area_cuts(used, elements, grid, use, tech) + spacing_cuts(used, elements, grid, use, skip_rules)
+        hint = {key: (1 if isinstance(var, int) else solver.Value(var)) for key, var in use.items()}
+        used = [(elements[index], net) for (net, index), value in hint.items() if value]
+        new_cuts = (
+            area_cuts(used, elements, grid, use, tech)
+            + spacing_cuts(used, elements, grid, use)
+            + island_cuts(used, elements, grid, use, terminals, strip_nodes)
+        )
         if not new_cuts:
             break
-        for rule, net, island, boundary in new_cuts:
-            log(f"  cut {rule} on {net}: {[elements[i].key for i in island]} or one of {len(boundary)} more")
-        if rounds >= AREA_CUT_ROUNDS:
-            raise RoutingError(f"minimum-area cuts did not settle after {rounds} rounds")
+        for rule, net, island, boundary, need in new_cuts:
+            log(f"  cut {rule} on {net}: {len(island)} elements or {need} of {len(boundary)} more")
+        if rounds >= CUT_ROUNDS:
+            raise RoutingError(f"cuts did not settle after {rounds} rounds")
         cuts += new_cuts
 
     fixed = [e for e in elements if e.kind in ("rail", "strip", "gate")]
@@ -581,6 +612,183 @@ def route(geometry, tech, template, ports, work_limit=60.0, seed=1, log=print, s
         rounds=rounds,
         objective=solver.ObjectiveValue(),
     )
+
+
+def complete_hint(model, use, hint, seed):
+    """Turns a hint on the element choices into a full one, flows included.
+
+    The solver starts well only from a complete hint, so we solve once with the choices
+    fixed, which takes little work, and hint every variable with that solution.
+    """
+    for key, var in use.items():
+        if not isinstance(var, int):
+            model.AddHint(var, hint.get(key, 0))
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = seed
+    solver.parameters.fix_variables_to_their_hinted_value = True
+    solver.parameters.max_deterministic_time = 5.0
+    status = solver.Solve(model)
+    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        return
+    model.ClearHints()
+    proto = model.Proto()
+    for index in range(len(proto.variables)):
+        model.proto.solution_hint.vars.append(index)
+        model.proto.solution_hint.values.append(solver.ResponseProto().solution[index])
+
+
+def greedy(grid, nets, terminals, allowed, fixed_net, relations, strip_nodes, log):
+    """A first routing, one net at a time by shortest paths, to start the solver from.
+
+    Nets with more terminals go first. A net that finds no path moves to the front and
+    the whole order starts again, a fixed number of times.
+    """
+    elements = grid.elements
+    partners = {}
+    for i, j, kind, bridges in relations:
+        partners.setdefault(i, []).append((j, kind, bridges))
+        partners.setdefault(j, []).append((i, kind, bridges))
+    arcs = {}
+    for index, element in enumerate(elements):
+        if element.kind == "edge":
+            a, b = (map_end(end, strip_nodes) for end in element.ends)
+            arcs.setdefault(a, []).append((b, index))
+            arcs.setdefault(b, []).append((a, index))
+    node_index = {e.key: i for i, e in enumerate(elements) if e.kind == "node"}
+
+    order = sorted(nets, key=lambda n: (-len(terminals[n]), n))
+    for attempt in range(len(nets) + 1):
+        owner = dict(fixed_net)
+        failed = None
+        for net in order:
+            if not connect(net, terminals[net], owner, allowed, partners, arcs, node_index, elements):
+                failed = net
+                break
+        if failed is None:
+            log(f"route: first routing found on attempt {attempt + 1}")
+            return {(net, index): 1 for index, net in owner.items() if index not in fixed_net}
+        order.remove(failed)
+        order.insert(0, failed)
+    log("route: no first routing; the solver starts cold")
+    return None
+
+
+def connect(net, found, owner, allowed, partners, arcs, node_index, elements):
+    """Joins one net's terminals by repeated shortest paths from its growing tree."""
+
+    def free(index):
+        if index in owner:
+            return owner[index] == net
+        if net not in allowed.get(index, ()):
+            return False
+        for other, kind, bridges in partners.get(index, []):
+            holder = owner.get(other)
+            if holder is not None and (holder != net or (kind == "apart" and not bridges)):
+                return False
+        return True
+
+    def take(index):
+        owner[index] = net
+        for end in elements[index].ends:
+            if end in node_index:
+                owner[node_index[end]] = net
+
+    padded = set()
+    tree = {found[0]}
+    if len(found) == 1 and found[0][0] != "gate":
+        return True
+    for terminal in found[1:] or [None]:
+        if terminal is None:
+            # a lone gate still needs its contact
+            pads = sorted(
+                (elements[i].cost, i) for _, i in arcs.get(found[0], [])
+                if free(i) and free(node_index[elements[i].ends[1]])
+            )
+            if not pads:
+                return False
+            take(pads[0][1])
+            return True
+        distance = {node: 0 for node in tree}
+        previous = {}
+        queue = [(0, repr(node), node) for node in tree]
+        heapq.heapify(queue)
+        while queue:
+            cost, _, node = heapq.heappop(queue)
+            if node == terminal:
+                break
+            if cost > distance.get(node, float("inf")):
+                continue
+            if node[0] == "gate" and (node in padded or node != found[0]):
+                continue
+            for neighbour, index in arcs.get(node, []):
+                if not free(index):
+                    continue
+                if neighbour in node_index and not free(node_index[neighbour]):
+                    continue
+                if neighbour[0] == "gate" and neighbour != terminal:
+                    continue
+                total = cost + max(elements[index].cost, 1)
+                if total < distance.get(neighbour, float("inf")):
+                    distance[neighbour] = total
+                    previous[neighbour] = (node, index)
+                    heapq.heappush(queue, (total, repr(neighbour), neighbour))
+        if terminal not in previous:
+            return False
+        node = terminal
+        while node in previous:
+            back, index = previous[node]
+            take(index)
+            tree.add(node)
+            if elements[index].key[0] == "pad":
+                padded.add(node if node[0] == "gate" else back)
+            node = back
+    return True
+
+
+def island_cuts(used, elements, grid, use, terminals, strip_nodes):
+    """Pieces of a net that reach none of its terminals; at least one must go or grow."""
+    index_of = {id(e): i for i, e in enumerate(elements)}
+    by_net = {}
+    for element, net in used:
+        by_net.setdefault(net, []).append(element)
+    cuts = []
+    for net, members in by_net.items():
+        parent = {}
+
+        def find(a):
+            while parent.setdefault(a, a) != a:
+                parent[a] = parent[parent[a]]
+                a = parent[a]
+            return a
+
+        for element in members:
+            if element.kind != "edge":
+                continue
+            a, b = (map_end(end, strip_nodes) for end in element.ends)
+            parent[find(a)] = find(b)
+            parent[find(("element", id(element)))] = find(a)
+        anchors = {find(t) for t in terminals[net]}
+        pieces = {}
+        for element in members:
+            if element.kind == "edge":
+                root = find(("element", id(element)))
+            else:
+                root = find(map_end(element.key, strip_nodes))
+            if root not in anchors:
+                pieces.setdefault(root, []).append(index_of[id(element)])
+        for piece in pieces.values():
+            keys = set()
+            for i in piece:
+                element = elements[i]
+                keys.update(element.ends if element.kind == "edge" else [element.key])
+            boundary = [
+                i for i, e in enumerate(elements)
+                if e.kind == "edge" and (net, i) in use and i not in piece and keys & set(e.ends)
+            ]
+            variable = [i for i in piece if not isinstance(use[(net, i)], int)]
+            cuts.append(("connect", net, variable, boundary, 1))
+    return cuts
 
 
 def map_end(end, strip_nodes):
@@ -636,12 +844,25 @@ def area_cuts(used, elements, grid, use, tech):
                         boundary.append(i)
                 if not boundary:
                     raise RoutingError(f"{net}: a {layer} island of {polygon.area()} units is under {rule} and cannot grow")
+
+                # ask at once for as many growing edges as the largest of them would need
+                gains = []
+                for i in boundary:
+                    piece = kdb.Region()
+                    for rect in elements[i].shapes[layer]:
+                        piece.insert(kdb.Box(*rect))
+                    gains.append((piece - inside).area())
+                gains.sort(reverse=True)
+                need, total = 0, 0
+                while total < minimum - polygon.area() and need < len(gains):
+                    total += gains[need]
+                    need += 1
                 variable = [i for i in island if (net, i) in use]
-                cuts.append((rule, net, variable, boundary))
+                cuts.append((rule, net, variable, boundary, max(need, 1)))
     return cuts
 
 
-def spacing_cuts(used, elements, grid, use, skip_rules=()):
+def spacing_cuts(used, elements, grid, use):
     """Spacing and notch faults inside one net, each answered by a cut.
 
     A cut says that the elements on either side of the fault may not all stay unless one
@@ -656,8 +877,6 @@ def spacing_cuts(used, elements, grid, use, skip_rules=()):
             members.setdefault(element.net, []).append(element)
     cuts = []
     for layer, rule in SPACING_RULES.items():
-        if rule in skip_rules:
-            continue
         spacing = grid.spacing[layer]
         for net, group in sorted(members.items()):
             region = kdb.Region()
@@ -684,5 +903,5 @@ def spacing_cuts(used, elements, grid, use, skip_rules=()):
                 variable = [i for i in chosen if (net, i) in use and not isinstance(use[(net, i)], int)]
                 if not variable and not bridges:
                     raise RoutingError(f"{net}: fixed shapes break {rule} at {pair.bbox()}")
-                cuts.append((rule, net, variable, bridges))
+                cuts.append((rule, net, variable, bridges, 1))
     return cuts

@@ -1,0 +1,241 @@
+Design review
+=============
+
+The first design review read the plan for faults in ordinary operation, at limits and
+mode changes, and against the budgets. Each finding came with a failing case, the plan
+was changed to remove it, and no limit was eased.
+
+Nothing of the flip-flop exists yet. The first issue builds the row template, the layout
+generator and gd8_inv_1, gd8_tap_1, gd8_fill_1 and gd8_fill_2, so every finding below is
+covered by a bench or spec row that is not built yet and stands on the pending list under
+the key given.
+
+Findings
+--------
+
+The plan is "gd8: an 8-track flip-flop library for IHP SG13G2", and the first review is
+"Design review of the gd8 plan". Section names below are the plan's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The slave was a static NAND latch whose trip point lies deeper below VDD than the
+       settled master swing ever reaches. After the first cycle the latch never sets, so Q
+       stops following D.
+     - high
+     - The slave must set on the smallest settled swing with 0.10 V to spare. A ratioed
+       latch with PMOS set devices gated by M_N and M, or a differential sense stage, is
+       chosen by study (Flip-flop circuit, Slave).
+     - ``slave_margin`` and ``capture`` in ``benches/master.sp``. Not built yet, pending
+       as ``gd8:spec:slave_margin`` and ``gd8:spec:capture``.
+   * - R2
+     - P5 leaves node C on a subthreshold tail well above VSS, so every evaluation after
+       the first starts higher and the swing shrinks over many cycles, at the slow corner
+       to nothing with the first sizing. Benches that watch only the first edges see none
+       of this.
+     - high
+     - The master is sized for the settled state. The bench clocks until Vfloor moves by
+       less than 1 mV per cycle and fails after 64 cycles. The pair, N3 and P5 are drawn
+       longer for their lower threshold, and the slow cold corner is a stretch row
+       (Headroom at 1.2 V).
+     - ``master_swing``, ``master_swing_margin`` and ``master_swing_cold`` in
+       ``benches/master.sp``. Not built yet, pending as ``gd8:spec:master_swing``,
+       ``gd8:spec:master_swing_margin`` and ``gd8:spec:master_swing_cold``.
+   * - R3
+     - Clock-to-Q depends on how long CLK was low before the edge. signoff sees only edges
+       from DC and an isolated pulse, so a Liberty taken in one state fails in the other.
+     - high
+     - We characterise with signoff's own history and bound the settled clock-to-Q to 5%
+       of the Liberty value. Our bench holds the settled CLK low pulse width, and
+       ``[models] differs`` is declared only if signoff's isolated pulse cannot exercise it
+       (Views and characterisation).
+     - ``history``, ``pulse_width_works`` and ``pulse_width_tight`` in
+       ``benches/master.sp``. Not built yet, pending as ``gd8:spec:history`` and the two
+       pulse rows.
+   * - R4
+     - A CLK low min_pulse_width read off P5's recovery cannot fail 30% short of itself,
+       because C hardly moves over that stretch.
+     - high
+     - The width comes from the same bisection and pass criterion as the other
+       constraints, run in the settled state.
+     - ``pulse_width_works`` and ``pulse_width_tight`` in ``benches/master.sp``. Not built
+       yet, pending as ``gd8:spec:pulse_width_works`` and ``gd8:spec:pulse_width_tight``.
+   * - R5
+     - The characterisation budget was about ten times too small for five by five
+       constraint tables with long bisections.
+     - high
+     - The budget is counted in runs. Each table runs in one ngspice process stepped with
+       ``alter``, runs go in parallel with one thread each, and constraint tables are two
+       by two with at most 7 bracketed steps. That is about 3,600 runs, or 25 minutes on
+       2 cores (Views and characterisation).
+     - The characteriser's run-count test and the stage times that ``.ci/run`` prints.
+       The characteriser is not written yet, and the flip-flops it would time stand on the
+       pending list as ``release:cell`` rows.
+   * - R6
+     - The C1 row asked for Eq. (1) at both corners, which the same devices cannot meet,
+       and the threshold in the plan's table did not follow the plan's own definition.
+     - medium
+     - The C1 row holds at tt only, with the target swing, and C1 is measured by charge
+       over its real excursion. The threshold is that of the NMOS driven by M and M_N at
+       its drawn size, and the table is corrected (Headroom at 1.2 V).
+     - ``c1_sizing`` and ``master_swing_margin`` in ``benches/master.sp``. Not built yet,
+       pending as ``gd8:spec:c1_sizing`` and ``gd8:spec:master_swing_margin``.
+   * - R7
+     - With RESET_B and CLK both low, the reset PMOS on C fought P5, and every flip-flop in
+       reset drew a static current far above the kit's flip-flop in the same state.
+     - medium
+     - N4, an NMOS gated by RESET_B, sits in series under P5, so reset cuts P5 off instead
+       of fighting it (Reset and set).
+     - ``static_current_vs_kit`` in ``benches/vs_kit.py``. Not built yet, pending as
+       ``gd8:spec:static_current_vs_kit``.
+   * - R8
+     - tapcell's ``-distance`` is half the tap pitch in inner rows, so a value of 36 put
+       taps 72 um apart and broke LU.a and LU.b on the routed block.
+     - medium
+     - ``-distance 18``, and the block report measures the largest distance from any cell
+       to a tap of each well (Routed block).
+     - ``block_taps`` and the routed block's DRC. Not built yet, pending as
+       ``gd8:spec:block_taps``.
+   * - R9
+     - The P5 and C1 needed for a settled swing at ss load CLK several times more than the
+       kit's flip-flop and widen the NMOS row past the area of sg13g2_dfrbp_1. A clock
+       energy that counts the supply alone hides this.
+     - high
+     - P5 and C1 are sized on the settled schematic before any layout, and the clock
+       energy counts the charge into the CLK pin. The area row stays binding, and if it is
+       missed, the slave or the sizing changes, never the limit.
+     - ``dffr_area`` on the layout of gd8_dffr_1, and ``clock_energy_vs_kit`` in
+       ``benches/vs_kit.py``. Not built yet, pending as ``gd8:spec:dffr_area`` and
+       ``gd8:spec:clock_energy_vs_kit``.
+
+Second review
+-------------
+
+A second review raised three cases against the H-MDyCML master (Hybrid Dynamic CML with
+Modified Current Source, section 3, Fig. 5). We ran each on the master stage alone, in
+schematic, with the kit's models and the plan's second sizing. The decks are in
+``benches/studies`` and run with ``benches/studies/run DECK``, one thread, in a folder
+under ``/tmp/gd8-study``.
+
+.. list-table:: Master stage in the studies
+   :header-rows: 1
+   :widths: 30 70
+
+   * - part
+     - as simulated
+   * - N1, N2, N3
+     - sg13_lv_nmos 1/0.3 um
+   * - P5
+     - sg13_lv_pmos 4/0.3 um
+   * - N4
+     - sg13_lv_nmos 1/0.3 um, gate RESET_B held high
+   * - C1
+     - sg13_lv_nmos 4 x 1 um, gate at VDD
+   * - P1, P2 and P3, P4
+     - 0.5/0.13 um and 0.3/0.13 um, since the plan does not size them yet
+   * - M, M_N
+     - 2 fF each
+   * - CLK and data
+     - ideal sources, 50 ps ramps, 1 ns low and high phases, D alternating
+   * - series NMOS, for S2
+     - 1/0.3 um, one between M and N1 with its gate on M_N, one between M_N and N2 with
+       its gate on M
+   * - clearing NMOS, for S3
+     - 4/0.3 um from C to the drain of N4, gate CLK_N
+   * - slave
+     - not drawn, taken to trip when M or M_N falls by 0.45 V
+   * - settled state
+     - C at the rising edge moves by less than 1 mV per cycle
+
+Every figure below comes from the deck named beside it. The settled edge is the 24th
+after the long low phase in ``s2_disturb_tt.sp``, where C moved by less than 1 uV in the
+last cycle, and the 7th in ``s3_floor_ss.sp``, the first whose C moved by less than 1 mV.
+``s1_hold_tt.sp`` clocks the same stage the same way and tests its 24th edge.
+
+.. list-table:: Plain stage with 0.3 um keepers, data held through the high phase
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - run
+     - C at the edge
+     - swing
+     - M falls 0.45 V after
+   * - ``s2_disturb_tt.sp``, tt, after 100 ns low
+     - 264 mV
+     - 760 mV
+     - 105 ps
+   * - ``s2_disturb_tt.sp``, tt, settled
+     - 518 mV
+     - 549 mV
+     - 415 ps
+   * - ``s3_floor_ss.sp``, ss, from DC
+     - 172 mV
+     - 737 mV
+     - 145 ps
+   * - ``s3_floor_ss.sp``, ss, settled
+     - 482 mV
+     - 407 mV
+     - never
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 5 27 43 25
+
+   * - id
+     - failing case
+     - run and figures
+     - verdict
+   * - S1
+     - The Liberty setup and hold come from the strong first evaluation after DC. Once
+       settled, C starts higher, the pair conducts less and D must be held longer, yet no
+       row applies the Liberty constraints in that state.
+     - ``s1_hold_tt.sp``, tt 1.2 V 25 C, bisection to 1 ps. With D held, M falls by
+       0.45 V 102 ps after the edge from DC and 412 ps after a settled edge. For M to fall
+       by 0.45 V while M_N does not, D must be held 144 ps from DC and 313 ps settled.
+       ``s2_disturb_tt.sp``, tt. D falling 150 ps or 250 ps after a settled edge, which
+       meets the hold found from DC, leaves M at 807 to 1063 mV at the end of the high
+       phase, so the master has taken the new value.
+     - **Not built yet.** ``benches/master.sp`` applies the Liberty setup, hold and minimum
+       CLK high width to the settled cell at the minimum low width and counts every miss
+       in ``capture_errors``. Pending as ``review:S1``.
+   * - S2
+     - When D falls while CLK is high, N2 joins M_N to C. The case expected charge sharing
+       with C1 to pull M_N down by about 0.6 V, past the slave's trip, so that Q follows D.
+     - ``s2_disturb_tt.sp``, tt, keepers 0.15 to 0.3 um wide. After 100 ns low, D falling
+       at 150 ps drops M_N by 389 to 472 mV, and at 250 to 700 ps by 240 to 314 mV. C ends
+       the high phase at 526 to 623 mV, but M_N does not follow it down, because P4 keeps
+       supplying M_N. Settled, D falling at 400 ps drops M_N by 171 to 231 mV, and at
+       700 ps by 71 to 87 mV. With the series NMOS the drop stays at or under 282 mV, but
+       the settled swing falls to 313 to 324 mV and M no longer falls by 0.45 V once
+       settled.
+     - **Not built yet.** M_N comes near or past the trip only when D falls just after M
+       has tripped following a long low phase. ``benches/hold.sp`` changes D from the
+       Liberty hold time to the end of the high phase, after a long low phase and
+       settled, and P3 and P4 are sized against ``q_disturbance``. The series NMOS is not
+       taken, since it breaks ``master_swing``. Pending as ``review:S2``.
+   * - S3
+     - At ss the first evaluation from DC swings far more than a settled one, so a slave
+       PMOS driven by M sees a large overdrive on one edge and almost none on the other,
+       and one Liberty delay cannot match both within 5%.
+     - ``s3_floor_ss.sp``, ss 1.08 V 125 C. The swing is 737 mV on the first edge and
+       407 mV settled, where the plan's probe table has 0.44 V. M falls by 0.45 V 145 ps
+       after the first edge and never once settled. With a 4/0.3 um NMOS beside P5, gated
+       by an ideal CLK_N, C starts at 0 to 1 mV, the swing is 998 to 1003 mV and M falls
+       by 0.45 V 65 ps after every edge. The clock energy per cycle grows from 10.8 fJ to
+       27.0 fJ, before the inverter that would make CLK_N is counted.
+     - **Already handled.** ``history`` bounds the settled clock-to-Q to 5% of the Liberty
+       value, and ``slave_margin`` asks the settled low level to clear the slave's trip by
+       0.10 V. Both would fail at this sizing. Clearing C is a candidate for the master
+       design, with C1 resized for a zero floor and its clock load counted in
+       ``clock_energy_vs_kit``. Pending as ``review:S3`` until the master meets both rows.
+
+The pending rows we propose for these cases, and for every cell, spec row and planted
+fault of the plan that is not built yet, are listed beside this document for the
+signoff configuration's pending list.

@@ -1,0 +1,27 @@
+"""Whole-cell builds: the same input gives the same files, and a failed route writes none."""
+
+from pathlib import Path
+
+import pytest
+
+from gd8 import build
+from gd8.route import RoutingError
+
+TESTS = Path(__file__).resolve().parent
+CELLS = TESTS.parent / "cells"
+CASES = TESTS / "cases"
+
+
+def test_build_repeats_byte_for_byte(tech, template, inverter, tmp_path):
+    build.build_cell("gd8_inv_1", tmp_path, tech, template, CELLS)
+
+    for relative in ("gds/gd8_inv_1.gds", "lef/gd8_inv_1.lef"):
+        assert (tmp_path / relative).read_bytes() == (inverter / relative).read_bytes(), relative
+
+
+def test_unroutable_cell_writes_no_views(tech, template, tmp_path):
+    with pytest.raises(RoutingError):
+        build.build_cell("gd8_cross_2", tmp_path, tech, template, CASES)
+
+    assert not list(tmp_path.rglob("*.gds"))
+    assert not list(tmp_path.rglob("*.lef"))

@@ -1,0 +1,97 @@
+"""Schematic reader faults, finger folding and P and N pairing into columns."""
+
+import pytest
+
+from gd8 import netlist
+from gd8.netlist import NetlistError
+
+INVERTER = """\
+.subckt gd8_test_1 A Y VDD VSS
+XMN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XMP Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ends gd8_test_1
+"""
+
+NAND = """\
+.subckt gd8_test_1 A B Y VDD VSS
+XMN1 Y A mid VSS sg13_lv_nmos w=0.74u l=0.13u
+XMN2 mid B VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+XMP1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+XMP2 Y B VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ends gd8_test_1
+"""
+
+
+def schematic(tmp_path, text):
+    path = tmp_path / "gd8_test_1.spice"
+    path.write_text(text)
+    return path
+
+
+# reader
+
+def test_reads_inverter(tmp_path):
+    cell = netlist.read(schematic(tmp_path, INVERTER), "gd8_test_1")
+
+    assert cell.ports == ["A", "Y", "VDD", "VSS"]
+    assert [(d.kind, d.width, d.length) for d in cell.devices] == [("n", 148, 26), ("p", 224, 26)]
+
+
+def test_missing_schematic(tmp_path):
+    with pytest.raises(NetlistError, match="schematic is missing"):
+        netlist.read(tmp_path / "gd8_none_1.spice")
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("sg13_lv_nmos", "sg13_hv_nmos", "model sg13_hv_nmos"),
+        ("l=0.13u", "l=0.135u", "10 nm"),
+        ("A Y VDD VSS", "A Y VSS", "port VDD is missing"),
+    ],
+    ids=["unknown model", "odd length", "no VDD port"],
+)
+def test_schematic_faults(tmp_path, old, new, message):
+    path = schematic(tmp_path, INVERTER.replace(old, new, 1))
+
+    with pytest.raises(NetlistError, match=message):
+        netlist.read(path)
+
+
+# folding
+
+@pytest.mark.parametrize("model, width", [("sg13_lv_nmos", "2.005u"), ("sg13_lv_pmos", "3.335u")])
+def test_fold_into_equal_fingers(tmp_path, template, model, width):
+    kind = netlist.MODELS[model]
+    bulk = "VSS" if kind == "n" else "VDD"
+    text = f".subckt gd8_test_1 A Y VDD VSS\nXM Y A {bulk} {bulk} {model} w={width} l=0.13u\n.ends\n"
+    device = netlist.read(schematic(tmp_path, text)).devices[0]
+    band = template.nmos_max_width if kind == "n" else template.pmos_max_width
+
+    fingers = netlist.fold(device, band, template.contacted_width)
+    widths = [f.width for f in fingers]
+
+    assert device.width % 2 == 1
+    assert len(fingers) == -(-device.width // band)
+    assert sum(widths) == device.width
+    assert max(widths) <= band
+    assert max(widths) - min(widths) <= 1
+
+
+def test_narrow_device_stays_whole(tmp_path, template):
+    device = netlist.read(schematic(tmp_path, INVERTER)).devices[0]
+
+    assert [f.width for f in netlist.fold(device, template.nmos_max_width, template.contacted_width)] == [148]
+
+
+# columns
+
+def test_columns_pair_by_gate(tmp_path, template):
+    cell = netlist.read(schematic(tmp_path, NAND))
+
+    result = netlist.columns(cell, template)
+
+    assert sorted(c.gate for c in result) == ["A", "B"]
+    for column in result:
+        assert column.n.gate == column.p.gate == column.gate
+        assert column.n.kind == "n" and column.p.kind == "p"
