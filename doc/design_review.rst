@@ -47,7 +47,7 @@ The plan is "gd8: an 8-track flip-flop library for IHP SG13G2", and the first re
        (Headroom at 1.2 V).
      - ``master_swing``, ``master_swing_margin`` and ``master_swing_cold`` in
        ``benches/master.sp``. Not built yet, pending as ``gd8:spec:master_swing``,
-       ``gd8:spec:master_swing_margin`` and ``gd8:spec:master_swing_cold``.
+       ``gd8:spec:master_swing_margin`` and ``release:spec:master_swing_cold``.
    * - R3
      - Clock-to-Q depends on how long CLK was low before the edge. signoff sees only edges
        from DC and an isolated pulse, so a Liberty taken in one state fails in the other.
@@ -113,7 +113,7 @@ The plan is "gd8: an 8-track flip-flop library for IHP SG13G2", and the first re
        missed, the slave or the sizing changes, never the limit.
      - ``dffr_area`` on the layout of gd8_dffr_1, and ``clock_energy_vs_kit`` in
        ``benches/vs_kit.py``. Not built yet, pending as ``gd8:spec:dffr_area`` and
-       ``gd8:spec:clock_energy_vs_kit``.
+       ``release:spec:clock_energy_vs_kit``.
 
 Second review
 -------------
@@ -234,8 +234,9 @@ last cycle, and the 7th in ``s3_floor_ss.sp``, the first whose C moved by less t
        value, and ``slave_margin`` asks the settled low level to clear the slave's trip by
        0.10 V. Both would fail at this sizing. Clearing C is a candidate for the master
        design, with C1 resized for a zero floor and its clock load counted in
-       ``clock_energy_vs_kit``. Pending as ``review:S3`` until the master meets both rows.
+       ``clock_energy_vs_kit``. Both rows stand on the pending list as
+       ``gd8:spec:history`` and ``gd8:spec:slave_margin``.
 
-The pending rows we propose for these cases, and for every cell, spec row and planted
-fault of the plan that is not built yet, are listed beside this document for the
-signoff configuration's pending list.
+The cases that are not built yet stand on ``signoff/pending`` as ``review:S1`` and
+``review:S2``, beside the rows for every cell, spec row and planted fault of the plan
+that is not built yet.

@@ -110,6 +110,13 @@ def read(path, name=None):
             raise NetlistError(f"{where}: unsupported element {words[0]}")
     if cell is None:
         raise NetlistError(f"{path}: no .subckt")
+
+    # SPICE folds case, so two names that differ only in case are one net to LVS
+    names = {}
+    for net in cell.ports + [n for d in cell.devices for n in (d.drain, d.gate, d.source, d.bulk)]:
+        other = names.setdefault(net.lower(), net)
+        if other != net:
+            raise NetlistError(f"{path}: nets {other} and {net} differ only in case")
     if name and cell.name != name:
         raise NetlistError(f"{path}: subckt is {cell.name}, expected {name}")
     for supply in SUPPLIES:

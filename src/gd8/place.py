@@ -31,6 +31,7 @@ class Spacing:
     empty: int
     poly: int
     edge_activ: int
+    edge_pmos: int
     edge_poly: int
 
     @classmethod
@@ -45,6 +46,7 @@ class Spacing:
             empty=contact_row + tech.rule("Gat.d"),
             poly=tech.rule("Gat.b"),
             edge_activ=contact_row + template.activ_margin,
+            edge_pmos=contact_row + template.pmos_margin,
             edge_poly=template.poly_margin,
         )
 
@@ -134,8 +136,10 @@ def poly_gap(spacing, left_column, right_column, template):
 def end_extent(spacing, column, template):
     """Distance from a gate centre to the cell edge when the column is first or last."""
     reach = pad_half(column, template) + spacing.edge_poly
-    if column.n is not None or column.p is not None:
+    if column.n is not None:
         reach = max(reach, column.length // 2 + spacing.edge_activ)
+    if column.p is not None:
+        reach = max(reach, column.length // 2 + spacing.edge_pmos)
     return reach
 
 
@@ -216,7 +220,7 @@ def place(columns, ports, tech, template, work_limit=20.0, seed=1, log=print):
             sum(gaps.values())
             + sum(end_extent(spacing, columns[i], template) * (firsts[i] + lasts[i]) for i in range(count))
         )
-        return model, flip, arcs, firsts, width
+        return model, flip, arcs, firsts, lasts, width
 
     def solve(model, stage, hint=None):
         solver = cp_model.CpSolver()
@@ -231,7 +235,7 @@ def place(columns, ports, tech, template, work_limit=20.0, seed=1, log=print):
         return solver, name
 
     # stage 1: width
-    model, flip, arcs, firsts, width = build_model()
+    model, flip, arcs, firsts, lasts, width = build_model()
     model.Minimize(width)
     solver, status_width = solve(model, "width")
     best_width = round(solver.ObjectiveValue())
@@ -241,11 +245,12 @@ def place(columns, ports, tech, template, work_limit=20.0, seed=1, log=print):
     hint_flips = [{k: solver.Value(f[k]) for k in KINDS} for f in flip]
 
     # stage 2: net spans at that width
-    model, flip, arcs, firsts, width = build_model()
+    model, flip, arcs, firsts, lasts, width = build_model()
     model.Add(width <= best_width)
     x = [model.NewIntVar(0, span, f"x{i}") for i in range(count)]
     for i in range(count):
         model.Add(x[i] == end_extent(spacing, columns[i], template)).OnlyEnforceIf(firsts[i])
+        model.Add(x[i] + end_extent(spacing, columns[i], template) <= best_width).OnlyEnforceIf(lasts[i])
     for (i, j), arc in arcs.items():
         poly, rows = tables[(i, j)]
         model.Add(x[j] - x[i] >= max([poly] + [min(t.values()) for t in rows.values()])).OnlyEnforceIf(arc)

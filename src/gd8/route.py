@@ -247,10 +247,12 @@ class Grid:
                     x = gate.x + offset
                     square = (x - pad, y - t.pad_half, x + pad, y + t.pad_half)
                     poly = [square]
-                    if square[1] > gate.high:
-                        poly.append((gate.x - half, gate.high - 1, gate.x + half, square[1]))
-                    elif square[3] < gate.low:
-                        poly.append((gate.x - half, square[3], gate.x + half, gate.low + 1))
+                    # A gate line that only met the pad's edge would leave a neck under
+                    # Gat.a where the pad is moved sideways, so the line runs on across it.
+                    if square[3] > gate.high:
+                        poly.append((gate.x - half, gate.high, gate.x + half, square[3]))
+                    elif square[1] < gate.low:
+                        poly.append((gate.x - half, square[1], gate.x + half, gate.low))
                     contact = (x - t.contact // 2, y - t.contact // 2, x + t.contact // 2, y + t.contact // 2)
                     if not self.pad_legal(poly, contact, activ, others, gat_d, cnt_e, gat_b):
                         continue

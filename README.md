@@ -30,18 +30,26 @@ CI runs `.ci/run` from a fresh clone. It installs what is missing, then runs `ma
 
 Python 3.11 or newer with `venv` is needed for the generator. `make` installs its packages from PyPI at pinned versions, klayout 0.30.12, ortools 9.15.6755 and pytest 9.2.0.
 
+## Cells
+
+| cell | function | width | area |
+|---|---|---|---|
+| gd8_inv_1 | Y = !A | 3 sites, 1.44 um | 4.84 um2 |
+| gd8_tap_1 | NWell and substrate ties | 2 sites, 0.96 um | 3.23 um2 |
+| gd8_fill_1 | row filler | 1 site, 0.48 um | 1.61 um2 |
+| gd8_fill_2 | row filler | 2 sites, 0.96 um | 3.23 um2 |
+
+Widths and areas are the LEF sizes that `make` writes. The flip-flops of the plan, the buffer and the tie cells are not built yet, and `signoff/pending` lists them. `doc/template.rst` describes the row.
+
 ## Repository
 
 | folder | holds |
 |---|---|
-| `src/gd8/` | layout generator, pin access, characteriser, Liberty and Verilog writers |
+| `src/gd8/` | layout generator: kit rules, row template, schematic reader, placement, routing, GDS and LEF writers |
 | `cells/` | hand-written schematics, one per cell |
 | `lef/` | committed LEF of every cell and of the site |
-| `lib/` | committed Liberty for each corner |
 | `verilog/` | committed Verilog models |
-| `benches/` | SPICE decks and bench scripts that sign-off runs |
-| `block/` | test block netlist generator, flow configuration and gd8 platform |
+| `benches/studies/` | schematic studies of the flip-flop master |
 | `signoff/` | sign-off configuration, locked limits and the `pending` list |
 | `doc/` | design notes in reStructuredText |
-| `reports/` | short committed reports, such as pin access counts |
 | `tests/` | pytest tests, with `cases/` for inputs we write, `fixtures/` for files from elsewhere and `faults/` for planted faults |
