@@ -48,33 +48,34 @@ def build_cell(name, out, tech, template, cells_dir="cells", route_work=ROUTE_WO
     def log(text):
         log_lines.append(text)
 
-    cell = netlist.read(Path(cells_dir) / f"{name}.spice", name)
-    kind, cell_class = ROW_CELLS.get(name, ("logic", "CORE"))
-    if kind == "tap":
-        draw.tap_cell(name, tech, template, gds_path)
-        log(f"{name}: tap cell, {template.tap_sites} sites")
-    elif kind == "fill":
-        draw.fill_cell(name, tech, template, FILL_SITES[name], gds_path)
-        log(f"{name}: fill cell, {FILL_SITES[name]} sites")
-    else:
-        if not cell.devices:
-            raise BuildError(f"{name}: a logic cell needs devices")
-        columns = netlist.columns(cell, template)
-        placement = place.place(columns, cell.ports, tech, template, work_limit=PLACE_WORK, seed=SEED, log=log)
-        log(f"place: {len(columns)} columns, width {placement.width * techmod.UNIT_NM / 1000:.2f} um, {placement.status}")
-        geometry = devices.build(placement, tech, template)
-        routing = route.route(
-            geometry, tech, template, cell.ports, work_limit=route_work, seed=SEED, log=log
-        )
-        log(
-            f"route: {routing.status}, objective {routing.objective:.0f}, "
-            f"{routing.rounds} rounds, work {routing.work:.2f}"
-        )
-        draw.logic_cell(name, tech, template, geometry, routing, cell.ports, gds_path)
-    ports = [p for p in cell.ports]
-    text = lef.macro(gds_path, name, ports, directions(cell), tech, template, cell_class)
-    lef.write(lef_path, text)
-    (out / "log" / f"{name}.log").write_text("\n".join(log_lines) + "\n")
+    try:
+        cell = netlist.read(Path(cells_dir) / f"{name}.spice", name)
+        kind, cell_class = ROW_CELLS.get(name, ("logic", "CORE"))
+        if kind == "tap":
+            draw.tap_cell(name, tech, template, gds_path)
+            log(f"{name}: tap cell, {template.tap_sites} sites")
+        elif kind == "fill":
+            draw.fill_cell(name, tech, template, FILL_SITES[name], gds_path)
+            log(f"{name}: fill cell, {FILL_SITES[name]} sites")
+        else:
+            if not cell.devices:
+                raise BuildError(f"{name}: a logic cell needs devices")
+            columns = netlist.columns(cell, template)
+            placement = place.place(columns, cell.ports, tech, template, work_limit=PLACE_WORK, seed=SEED, log=log)
+            log(f"place: {len(columns)} columns, width {placement.width * techmod.UNIT_NM / 1000:.2f} um, {placement.status}")
+            geometry = devices.build(placement, tech, template)
+            routing = route.route(
+                geometry, tech, template, cell.ports, work_limit=route_work, seed=SEED, log=log
+            )
+            log(
+                f"route: {routing.status}, objective {routing.objective:.0f}, "
+                f"{routing.rounds} rounds, work {routing.work:.2f}"
+            )
+            draw.logic_cell(name, tech, template, geometry, routing, cell.ports, gds_path)
+        text = lef.macro(gds_path, name, cell.ports, directions(cell), tech, template, cell_class)
+        lef.write(lef_path, text)
+    finally:
+        (out / "log" / f"{name}.log").write_text("\n".join(log_lines) + "\n")
     return log_lines
 
 
@@ -93,7 +94,7 @@ def main(argv=None):
                 print(line)
     except (techmod.TechError, netlist.NetlistError, place.PlacementError, route.RoutingError,
             lef.LefError, BuildError) as error:
-        print(f"gd8.build: {error}", file=sys.stderr)
+        print(f"gd8.build: {error}; the cell's log is in {args.out}/log", file=sys.stderr)
         return 1
     return 0
 

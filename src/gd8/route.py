@@ -518,7 +518,7 @@ def route(geometry, tech, template, ports, work_limit=60.0, seed=1, log=print):
 
         # terminals joined by flow
         # A pin net also sends a unit to every node it uses: its access reward would
-        # otherwise pull out pieces that float free. Other nets get cuts for such pieces.
+        # otherwise pull out pieces that float free. Other nets drop such pieces after the solve.
         for net in nets:
             found = terminals[net]
             sinks = {t: 1 for t in found[1:]}
@@ -577,26 +577,28 @@ def route(geometry, tech, template, ports, work_limit=60.0, seed=1, log=print):
         if hint:
             complete_hint(model, use, hint, seed)
 
-        solver = cp_model.CpSolver()
-        solver.parameters.num_workers = 1
-        solver.parameters.random_seed = seed
-        solver.parameters.max_deterministic_time = work_limit
-        status = solver.Solve(model)
-        total_work += solver.deterministic_time
-        name = solver.StatusName(status)
-        solved = status in (cp_model.OPTIMAL, cp_model.FEASIBLE)
-        log(f"route round {rounds}: {name}, objective {solver.ObjectiveValue() if solved else 'none'}, "
-            f"work {solver.deterministic_time:.2f}")
+        # A round that finds nothing in its budget gets twice the budget, up to four times.
+        for factor in (1, 2, 4):
+            solver = cp_model.CpSolver()
+            solver.parameters.num_workers = 1
+            solver.parameters.random_seed = seed
+            solver.parameters.max_deterministic_time = work_limit * factor
+            status = solver.Solve(model)
+            total_work += solver.deterministic_time
+            name = solver.StatusName(status)
+            solved = status in (cp_model.OPTIMAL, cp_model.FEASIBLE)
+            log(f"route round {rounds}: {name}, objective {solver.ObjectiveValue() if solved else 'none'}, "
+                f"work {solver.deterministic_time:.2f}")
+            if solved or status == cp_model.INFEASIBLE:
+                break
         if not solved:
             raise RoutingError(f"routing found no layout ({name})")
 
         hint = {key: (1 if isinstance(var, int) else solver.Value(var)) for key, var in use.items()}
+        for key in floating(hint, elements, terminals, strip_nodes):
+            hint[key] = 0
         used = [(elements[index], net) for (net, index), value in hint.items() if value]
-        new_cuts = (
-            area_cuts(used, elements, grid, use, tech)
-            + spacing_cuts(used, elements, grid, use)
-            + island_cuts(used, elements, grid, use, terminals, strip_nodes)
-        )
+        new_cuts = area_cuts(used, elements, grid, use, tech) + spacing_cuts(used, elements, grid, use)
         if not new_cuts:
             break
         for rule, net, island, boundary, need in new_cuts:
@@ -640,11 +642,12 @@ def complete_hint(model, use, hint, seed):
         model.proto.solution_hint.values.append(solver.ResponseProto().solution[index])
 
 
-def greedy(grid, nets, terminals, allowed, fixed_net, relations, strip_nodes, log):
-    """A first routing, one net at a time by shortest paths, to start the solver from.
+def greedy(grid, nets, terminals, allowed, fixed_net, relations, strip_nodes, log, rounds=40):
+    """A first routing by negotiated shortest paths, to start the solver from.
 
-    Nets with more terminals go first. A net that finds no path moves to the front and
-    the whole order starts again, a fixed number of times.
+    Every net is routed by shortest paths from its growing tree. Elements that clash
+    with another net's elements may still be taken, at a price that grows with each
+    pass for every element that stays in dispute, until no net clashes with another.
     """
     elements = grid.elements
     partners = {}
@@ -658,85 +661,114 @@ def greedy(grid, nets, terminals, allowed, fixed_net, relations, strip_nodes, lo
             arcs.setdefault(a, []).append((b, index))
             arcs.setdefault(b, []).append((a, index))
     node_index = {e.key: i for i, e in enumerate(elements) if e.kind == "node"}
+    # near[e][n]: elements of net n at or beside e; lonely[e][n]: those that no filler could join
+    near = {}
+    lonely = {}
+    total = {}
 
+    def occupy(index, net, step):
+        for other, kind, bridges in [(index, "touch", True)] + partners.get(index, []):
+            counts = near.setdefault(other, {})
+            counts[net] = counts.get(net, 0) + step
+            total[other] = total.get(other, 0) + step
+            if kind == "apart" and not bridges:
+                alone = lonely.setdefault(other, {})
+                alone[net] = alone.get(net, 0) + step
+
+    def clashes(index, net):
+        return total.get(index, 0) - near.get(index, {}).get(net, 0) + lonely.get(index, {}).get(net, 0)
+
+    for index, net in fixed_net.items():
+        occupy(index, net, 1)
+    routes = {}
+    history = {}
     order = sorted(nets, key=lambda n: (-len(terminals[n]), n))
-    for attempt in range(len(nets) + 1):
-        owner = dict(fixed_net)
-        failed = None
+    for attempt in range(rounds):
+        penalty = 50 * (attempt + 1)
         for net in order:
-            if not connect(net, terminals[net], owner, allowed, partners, arcs, node_index, elements):
-                failed = net
-                break
-        if failed is None:
-            log(f"route: first routing found on attempt {attempt + 1}")
-            return {(net, index): 1 for index, net in owner.items() if index not in fixed_net}
-        order.remove(failed)
-        order.insert(0, failed)
-    log("route: no first routing; the solver starts cold")
+            for index in routes.pop(net, ()):
+                occupy(index, net, -1)
+            taken = connect(net, terminals[net], arcs, node_index, elements, allowed, fixed_net,
+                            lambda index: clashes(index, net) * penalty + history.get(index, 0))
+            if taken is None:
+                log(f"route: {net} has no path at all")
+                return None
+            routes[net] = taken
+            for index in taken:
+                occupy(index, net, 1)
+        disputed = [index for net, taken in routes.items() for index in taken if clashes(index, net)]
+        if not disputed:
+            log(f"route: first routing found after {attempt + 1} passes")
+            return {(net, index): 1 for net, taken in routes.items() for index in taken}
+        for index in disputed:
+            history[index] = history.get(index, 0) + 40
+    log(f"route: no first routing after {rounds} passes; the solver starts cold")
     return None
 
 
-def connect(net, found, owner, allowed, partners, arcs, node_index, elements):
-    """Joins one net's terminals by repeated shortest paths from its growing tree."""
+def connect(net, found, arcs, node_index, elements, allowed, fixed_net, price):
+    """One net's terminals joined by shortest paths from its growing tree; the elements taken."""
 
-    def free(index):
-        if index in owner:
-            return owner[index] == net
-        if net not in allowed.get(index, ()):
-            return False
-        for other, kind, bridges in partners.get(index, []):
-            holder = owner.get(other)
-            if holder is not None and (holder != net or (kind == "apart" and not bridges)):
-                return False
-        return True
+    def usable(index):
+        if index in fixed_net:
+            return fixed_net[index] == net
+        return net in allowed.get(index, ())
+
+    taken = set()
 
     def take(index):
-        owner[index] = net
+        if index not in fixed_net:
+            taken.add(index)
         for end in elements[index].ends:
-            if end in node_index:
-                owner[node_index[end]] = net
+            if end in node_index and node_index[end] not in fixed_net:
+                taken.add(node_index[end])
+
+    def cost(index, neighbour):
+        total = max(elements[index].cost, 1) + price(index)
+        if neighbour in node_index:
+            total += price(node_index[neighbour])
+        return total
+
+    if len(found) == 1:
+        if found[0][0] != "gate":
+            return taken
+        # a lone gate still needs its contact
+        pads = sorted(
+            (cost(i, end), i) for end, i in arcs.get(found[0], [])
+            if usable(i) and usable(node_index[end])
+        )
+        if not pads:
+            return None
+        take(pads[0][1])
+        return taken
 
     padded = set()
     tree = {found[0]}
-    if len(found) == 1 and found[0][0] != "gate":
-        return True
-    for terminal in found[1:] or [None]:
-        if terminal is None:
-            # a lone gate still needs its contact
-            pads = sorted(
-                (elements[i].cost, i) for _, i in arcs.get(found[0], [])
-                if free(i) and free(node_index[elements[i].ends[1]])
-            )
-            if not pads:
-                return False
-            take(pads[0][1])
-            return True
+    for terminal in found[1:]:
         distance = {node: 0 for node in tree}
         previous = {}
         queue = [(0, repr(node), node) for node in tree]
         heapq.heapify(queue)
         while queue:
-            cost, _, node = heapq.heappop(queue)
+            total, _, node = heapq.heappop(queue)
             if node == terminal:
                 break
-            if cost > distance.get(node, float("inf")):
+            if total > distance.get(node, float("inf")):
                 continue
             if node[0] == "gate" and (node in padded or node != found[0]):
                 continue
             for neighbour, index in arcs.get(node, []):
-                if not free(index):
-                    continue
-                if neighbour in node_index and not free(node_index[neighbour]):
+                if not usable(index) or (neighbour in node_index and not usable(node_index[neighbour])):
                     continue
                 if neighbour[0] == "gate" and neighbour != terminal:
                     continue
-                total = cost + max(elements[index].cost, 1)
-                if total < distance.get(neighbour, float("inf")):
-                    distance[neighbour] = total
+                step = total + cost(index, neighbour)
+                if step < distance.get(neighbour, float("inf")):
+                    distance[neighbour] = step
                     previous[neighbour] = (node, index)
-                    heapq.heappush(queue, (total, repr(neighbour), neighbour))
+                    heapq.heappush(queue, (step, repr(neighbour), neighbour))
         if terminal not in previous:
-            return False
+            return None
         node = terminal
         while node in previous:
             back, index = previous[node]
@@ -745,52 +777,37 @@ def connect(net, found, owner, allowed, partners, arcs, node_index, elements):
             if elements[index].key[0] == "pad":
                 padded.add(node if node[0] == "gate" else back)
             node = back
-    return True
+    return taken
 
 
-def island_cuts(used, elements, grid, use, terminals, strip_nodes):
-    """Pieces of a net that reach none of its terminals; at least one must go or grow."""
-    index_of = {id(e): i for i, e in enumerate(elements)}
-    by_net = {}
-    for element, net in used:
-        by_net.setdefault(net, []).append(element)
-    cuts = []
-    for net, members in by_net.items():
-        parent = {}
+def floating(chosen, elements, terminals, strip_nodes):
+    """Elements of a net that reach none of its terminals; a solution may drop them freely."""
+    parent = {}
 
-        def find(a):
-            while parent.setdefault(a, a) != a:
-                parent[a] = parent[parent[a]]
-                a = parent[a]
-            return a
+    def find(a):
+        while parent.setdefault(a, a) != a:
+            parent[a] = parent[parent[a]]
+            a = parent[a]
+        return a
 
-        for element in members:
-            if element.kind != "edge":
-                continue
+    members = [(net, index) for (net, index), value in chosen.items() if value]
+    for net, index in members:
+        element = elements[index]
+        if element.kind == "edge":
             a, b = (map_end(end, strip_nodes) for end in element.ends)
-            parent[find(a)] = find(b)
-            parent[find(("element", id(element)))] = find(a)
-        anchors = {find(t) for t in terminals[net]}
-        pieces = {}
-        for element in members:
-            if element.kind == "edge":
-                root = find(("element", id(element)))
-            else:
-                root = find(map_end(element.key, strip_nodes))
-            if root not in anchors:
-                pieces.setdefault(root, []).append(index_of[id(element)])
-        for piece in pieces.values():
-            keys = set()
-            for i in piece:
-                element = elements[i]
-                keys.update(element.ends if element.kind == "edge" else [element.key])
-            boundary = [
-                i for i, e in enumerate(elements)
-                if e.kind == "edge" and (net, i) in use and i not in piece and keys & set(e.ends)
-            ]
-            variable = [i for i in piece if not isinstance(use[(net, i)], int)]
-            cuts.append(("connect", net, variable, boundary, 1))
-    return cuts
+            parent[find((net, a))] = find((net, b))
+            parent[find((net, "element", index))] = find((net, a))
+    anchors = {find((net, t)) for net, found in terminals.items() for t in found}
+    result = []
+    for net, index in members:
+        element = elements[index]
+        if element.kind == "edge":
+            root = find((net, "element", index))
+        else:
+            root = find((net, map_end(element.key, strip_nodes)))
+        if root not in anchors and element.key not in strip_nodes:
+            result.append((net, index))
+    return result
 
 
 def map_end(end, strip_nodes):
