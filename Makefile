@@ -13,7 +13,7 @@ CELLS := gd8_inv_1 gd8_tap_1 gd8_fill_1 gd8_fill_2
 CELLS_STAMP := build/.cells
 GENERATOR := $(shell find src/gd8 -name '*.py' 2>/dev/null) $(wildcard cells/*.spice)
 
-.PHONY: all views picture test clean kit
+.PHONY: all views picture case test clean kit
 .DELETE_ON_ERROR:
 
 all: kit $(CELLS_STAMP)
@@ -45,6 +45,12 @@ views: $(CELLS_STAMP)
 # Layout picture for the template document
 picture: $(CELLS_STAMP)
 	PYTHONPATH=src $(VENV_PYTHON) -m gd8.picture build/gds/gd8_inv_1.gds doc/gd8_inv_1.png
+
+# Generator case
+# A 13-device latch that takes minutes to route, so it stays out of CI.
+case: $(CELLS_STAMP)
+	PYTHONPATH=src $(VENV_PYTHON) -m gd8.build --out build/cases --cells-dir tests/cases latch_keeper
+	signoff run tests/cases/latch_keeper.toml --only drc,lvs,lef,abutment
 
 # Tests and sign-off
 # Sign-off runs even when pytest fails, so that one run reports both. pytest

@@ -6,20 +6,10 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from gd8 import build, route, tech as techmod, template as templatemod
+from gd8 import build, route
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["gd8_inv_1", "gd8_tap_1", "gd8_fill_1", "gd8_fill_2"]
-
-
-@pytest.fixture(scope="module")
-def tech():
-    return techmod.load()
-
-
-@pytest.fixture(scope="module")
-def template(tech):
-    return templatemod.build(tech)
 
 
 @pytest.fixture(scope="module")

@@ -11,7 +11,7 @@ inside a net and floating pieces found in a solution come back as cuts for anoth
 """
 
 import heapq
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as kdb
 from ortools.sat.python import cp_model
@@ -61,7 +61,6 @@ class Routing:
     work: float
     rounds: int
     objective: float
-    log: list = field(default_factory=list)
 
 
 def rect_gap(a, b):

@@ -15,6 +15,8 @@ The kit is found through `PDK_ROOT`, the folder that holds `ihp-sg13g2` (`/opt/p
 
 The LEF in `lef/` is committed. After a change to the generator, `make views` copies the rebuilt LEF there, and sign-off compares the committed views with the ones it rebuilds. `make clean` removes `build/`.
 
+`make case` builds `tests/cases/latch_keeper.spice`, a 13-device latch with long-channel devices and an NMOS capacitor, and runs signoff's drawn checks on it. It takes minutes, so CI leaves it out, and `doc/generator.rst` gives its last result. `make picture` draws `doc/gd8_inv_1.png` again.
+
 CI runs `.ci/run` from a fresh clone. It installs what is missing, then runs `make` and `make test`, and prints the time of each stage.
 
 ## Tools the project needs
