@@ -1,5 +1,8 @@
 """Whole-cell builds: the same input gives the same files, and a failed route writes none."""
 
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -17,6 +20,18 @@ def test_build_repeats_byte_for_byte(tech, template, inverter, tmp_path):
 
     for relative in ("gds/gd8_inv_1.gds", "lef/gd8_inv_1.lef"):
         assert (tmp_path / relative).read_bytes() == (inverter / relative).read_bytes(), relative
+
+
+def test_build_repeats_across_processes(inverter, tmp_path):
+    # Another hash seed reorders every set of names, as another machine's process would.
+    for seed in ("1", "2"):
+        environment = dict(os.environ, PYTHONHASHSEED=seed, PYTHONPATH=str(TESTS.parent / "src"))
+        subprocess.run(
+            [sys.executable, "-m", "gd8.build", "--out", str(tmp_path / seed), "--cells-dir", str(CELLS), "gd8_inv_1"],
+            check=True, env=environment, capture_output=True,
+        )
+        for relative in ("gds/gd8_inv_1.gds", "lef/gd8_inv_1.lef"):
+            assert (tmp_path / seed / relative).read_bytes() == (inverter / relative).read_bytes(), relative
 
 
 def test_unroutable_cell_writes_no_views(tech, template, tmp_path):

@@ -471,7 +471,7 @@ def route(geometry, tech, template, ports, work_limit=60.0, seed=1, log=print):
             model.Add(owner[i] == owner[j]).WithName(rule).OnlyEnforceIf(literals)
             if kind != "apart":
                 continue
-            for net in set(nets_of.get(i, [])) & set(nets_of.get(j, [])):
+            for net in sorted(set(nets_of.get(i, [])) & set(nets_of.get(j, []))):
                 ui, uj = use[(net, i)], use[(net, j)]
                 if isinstance(ui, int) and isinstance(uj, int):
                     continue
