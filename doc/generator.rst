@@ -99,6 +99,46 @@ A solve that ends without a proven optimum keeps its best layout and says "feasi
 proven optimal" in ``build/log/CELL.log``. A solve that finds no layout fails the build,
 which then leaves no GDS and no LEF behind.
 
+Results
+-------
+
+The figures come from the build logs in ``build/log`` and ``build/cases/log``, written by
+``make`` and ``make case`` on the commit that adds this table. gd8_tap_1 and the fills
+are drawn from the template and need no solver. Placement took 0.00 units of work on
+gd8_inv_1 and 0.37 on latch_keeper.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 12 14 20 12
+
+   * - cell
+     - devices
+     - columns
+     - width
+     - placement
+     - routing
+     - routing work
+   * - gd8_inv_1
+     - 2
+     - 1
+     - 1.44 um
+     - optimal
+     - optimal, 1 round
+     - 1.48
+   * - latch_keeper
+     - 13
+     - 11
+     - 10.08 um
+     - optimal
+     - feasible, not proven optimal, 6 rounds
+     - 60.0
+
+``latch_keeper`` is ``tests/cases/latch_keeper.spice``: a clocked latch whose keeper uses
+0.30 um devices, with a 2/1 um NMOS capacitor folded into three fingers. ``make case``
+took 4 min 1 s here, most of it routing, and signoff's drc, lvs, lef and abutment checks
+passed on it. Two builds of it with different Python hash seeds gave byte-identical GDS
+and LEF.
+
 Limits
 ------
 
