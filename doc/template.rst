@@ -8,11 +8,15 @@ between them. Rows are flipped in pairs so that neighbouring rows share a rail a
 NWell.
 
 ``src/gd8/template.py`` computes every value below once, in 5 nm units, from the rule
-values of the kit's DRC deck (``sg13g2_tech_default.json``), the pitches of its
-technology LEF and the layer numbers of its KLayout layer table. Every generator reads
-the template from there. Where the rules leave a window, the template computes the
-window and checks its choice against it. The values in the tables are the ones
-``tests/test_template.py`` checks against the installed kit.
+values of the kit's DRC deck (``sg13g2_tech_default.json``), the pitches and via
+enclosures of its technology LEF, and the layer numbers of its stream layer map
+(``sg13g2.map``) and KLayout layer table (``sg13g2.lyp``). The map names only metals and
+vias, so the front-end layers come from the table, and the two must agree where both
+name a layer. The deck's value table has no M2.c1, so the Metal2 endcap over Via1 comes
+from the LEF's Via1 enclosure. Every generator reads the template from there. Where the
+rules leave a window, the template computes the window and checks its choice against
+it. The values in the tables are the ones ``tests/test_template.py`` checks against the
+installed kit.
 
 Grid
 ----

@@ -9,7 +9,7 @@ import pytest
 from gd8 import tech
 from gd8.tech import TechError
 
-KIT_FILES = (tech.RULES_PATH, tech.LAYERS_PATH, tech.TECH_LEF_PATH)
+KIT_FILES = (tech.RULES_PATH, tech.LAYERS_PATH, tech.MAP_PATH, tech.TECH_LEF_PATH)
 
 
 @pytest.fixture(scope="module")
@@ -83,3 +83,12 @@ def test_rule_off_grid(fake_pdk):
 def test_wrong_kit_name(real_kit):
     with pytest.raises(TechError, match="nokit"):
         tech.load("nokit", pdk_root=real_kit.parent)
+
+
+def test_map_and_layer_table_must_agree(fake_pdk):
+    path = fake_pdk / tech.DEFAULT_KIT / tech.MAP_PATH
+    text = path.read_text()
+    path.write_text(re.sub(r"^(Metal1\s+NET\S*\s+)8(\s+0)", r"\g<1>9\2", text, count=1, flags=re.M))
+
+    with pytest.raises(TechError, match="Metal1.drawing"):
+        tech.load(pdk_root=fake_pdk)

@@ -17,6 +17,7 @@ UNITS_PER_UM = 1000 // UNIT_NM
 
 RULES_PATH = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 LAYERS_PATH = "libs.tech/klayout/tech/sg13g2.lyp"
+MAP_PATH = "libs.tech/klayout/tech/sg13g2.map"
 TECH_LEF_PATH = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 DEFAULT_KIT = "ihp-sg13g2"
 
@@ -151,6 +152,34 @@ def read_layers(path):
     return layers
 
 
+def read_map(path):
+    """Metal and via layers of the kit's stream layer map, named as in the layer table."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise TechError(f"{path}: layer map is missing") from None
+    except UnicodeDecodeError:
+        raise TechError(f"{path}: layer map cannot be read as text") from None
+    layers = {}
+    for number, line in enumerate(lines, 1):
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        if len(words) != 4 or not words[2].isdigit() or not words[3].isdigit():
+            raise TechError(f"{path}:{number}: unreadable layer map line {line.strip()!r}")
+        name, purposes, layer, datatype = words[0], words[1].split(","), int(words[2]), int(words[3])
+        if name == "NAME":
+            if purposes[0].endswith("/PIN"):
+                layers[purposes[0].replace("/PIN", ".text")] = (layer, datatype)
+        elif "NET" in purposes or purposes == ["PIN"] and name.startswith(("Via", "TopVia")):
+            layers.setdefault(f"{name}.drawing", (layer, datatype))
+        elif purposes == ["PIN", "LEFPIN"]:
+            layers[f"{name}.pin"] = (layer, datatype)
+    if "Metal1.drawing" not in layers:
+        raise TechError(f"{path}: no Metal1 in the layer map")
+    return layers
+
+
 def read_lef(path):
     try:
         return Path(path).read_text()
@@ -210,12 +239,19 @@ def load(kit=DEFAULT_KIT, pdk_root=None):
     rules_file = root / RULES_PATH
     layers_file = root / LAYERS_PATH
     lef_file = root / TECH_LEF_PATH
+    map_file = root / MAP_PATH
     lef_text = read_lef(lef_file)
+    layer_numbers = read_layers(layers_file)
+
+    # the stream map and the layer table must agree wherever both name a layer
+    for name, numbers in read_map(map_file).items():
+        if layer_numbers.setdefault(name, numbers) != numbers:
+            raise TechError(f"{map_file} and {layers_file} disagree on {name}")
     tech = Tech(
         kit=kit,
         root=root,
         rule_values=read_rules(rules_file),
-        layer_numbers=read_layers(layers_file),
+        layer_numbers=layer_numbers,
         routing=read_routing(lef_file, lef_text),
         enclosures=read_enclosures(lef_file, lef_text),
         rules_file=rules_file,
