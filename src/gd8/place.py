@@ -2,8 +2,9 @@
 
 Neighbouring fingers share a diffusion where their facing terminals are on one net, which
 saves a contact and a diffusion break. The model is a Hamiltonian path over the columns
-(AddCircuit with a dummy end node) with the gate positions as integer variables. It first
-minimises the cell width, then, at that width, the summed horizontal span of every net.
+(AddCircuit with a dummy end node) whose arcs carry the gap that their orientations need.
+It first minimises the cell width, then keeps that width, adds the gate positions and
+minimises the summed horizontal span of every net, starting from the first solution.
 """
 
 from dataclasses import dataclass, field

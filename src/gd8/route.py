@@ -228,7 +228,6 @@ class Grid:
         gat_d = tech.rule("Gat.d")
         cnt_e = tech.rule("Cnt.e")
         gat_b = tech.rule("Gat.b")
-        wire = tech.rule("M1.a") // 2
         for gate in self.geometry.gates:
             half = gate.length // 2
             pad = max(t.pad_half, half)
