@@ -45,6 +45,10 @@ Gat.b and Gat.d. The first solve minimises the cell width, and the second keeps 
 width and minimises the summed horizontal span of every net. The cell is then rounded
 up to whole sites and centred.
 
+Placement does not look ahead to routing. When the routing finds no layout, the build
+spreads the columns apart by one Metal2 pitch at every junction that no bare shared
+diffusion holds together, and routes again, up to three pitches.
+
 Routing
 -------
 
@@ -143,7 +147,30 @@ Limits
 ------
 
 A finger needs at least 0.30 um of diffusion, so that one contact fits, and the generator
-refuses narrower devices. Placement does not look ahead to routing. When the routing
-fails at the placed width, the build fails, and the cell is not widened to try again.
-``tests/cases/gd8_cross_2.spice``, where two nets swap sides between the N and P rows,
-fails that way.
+refuses narrower devices. ``tests/cases/gd8_cross_2.spice``, where two nets swap sides
+between the N and P rows, finds no layout at its least width of 1.92 um and routes once
+spread by three pitches, at 3.36 um. Its build took 74 s here, with ``gd8.build`` on
+the commit that adds the spread.
+
+Known misses
+------------
+
+These cases stay in ``tests/cases`` and fail today. CI does not build them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - case
+     - devices
+     - result
+   * - ``dff_static.spice``
+     - 26
+     - A static master-slave flip-flop with clocked inverters. Placement gives 13 columns
+       and 10.56 um without a proven optimum. The routing is proven infeasible at that
+       width and at each of the three spreads, in 3 min 35 s with ``gd8.build`` on the
+       commit that adds the spread. The negotiated first routing ends with the clock nets
+       CLKB and CLKI contending for Metal1 track 3 across most of the cell: with Metal2
+       only vertical, every long horizontal run must share tracks 2 to 5 between the
+       diffusion bands. The flip-flops of the plan are about this size, so their layout
+       needs more routing room than this generator offers yet.

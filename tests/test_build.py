@@ -34,7 +34,10 @@ def test_build_repeats_across_processes(inverter, tmp_path):
             assert (tmp_path / seed / relative).read_bytes() == (inverter / relative).read_bytes(), relative
 
 
-def test_unroutable_cell_writes_no_views(tech, template, tmp_path):
+def test_unroutable_cell_writes_no_views(tech, template, tmp_path, monkeypatch):
+    # gd8_cross_2 routes only once its columns are spread; held at its least width it cannot
+    monkeypatch.setattr(build, "SPREAD_STEPS", 0)
+
     with pytest.raises(RoutingError):
         build.build_cell("gd8_cross_2", tmp_path, tech, template, CASES)
 

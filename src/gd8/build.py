@@ -14,6 +14,7 @@ ROW_CELLS = {
 FILL_SITES = {"gd8_fill_1": 1, "gd8_fill_2": 2}
 PLACE_WORK = 20.0
 ROUTE_WORK = 10.0
+SPREAD_STEPS = 3
 SEED = 1
 
 
@@ -63,10 +64,21 @@ def build_cell(name, out, tech, template, cells_dir="cells", route_work=ROUTE_WO
             columns = netlist.columns(cell, template)
             placement = place.place(columns, cell.ports, tech, template, work_limit=PLACE_WORK, seed=SEED, log=log)
             log(f"place: {len(columns)} columns, width {placement.width * techmod.UNIT_NM / 1000:.2f} um, {placement.status}")
-            geometry = devices.build(placement, tech, template)
-            routing = route.route(
-                geometry, tech, template, cell.ports, work_limit=route_work, seed=SEED, log=log
-            )
+            # spread the columns one Metal2 pitch at a time while the routing finds no layout
+            for attempt in range(SPREAD_STEPS + 1):
+                wider = place.spread(placement, attempt * template.m2_pitch, template)
+                geometry = devices.build(wider, tech, template)
+                try:
+                    routing = route.route(
+                        geometry, tech, template, cell.ports, work_limit=route_work, seed=SEED, log=log
+                    )
+                    break
+                except route.RoutingError as error:
+                    if attempt == SPREAD_STEPS:
+                        raise
+                    log(f"route: {error}; spreading the columns by {attempt + 1} Metal2 pitches")
+            if attempt:
+                log(f"place: spread to {wider.width * techmod.UNIT_NM / 1000:.2f} um")
             log(
                 f"route: {routing.status}, objective {routing.objective:.0f}, "
                 f"{routing.rounds} rounds, work {routing.work:.2f}"

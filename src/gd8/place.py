@@ -81,6 +81,8 @@ class Placement:
     status: str
     work: float
     contacted: dict
+    used: int = 0
+    shift: int = 0
 
 
 def pad_half(column, template):
@@ -298,12 +300,42 @@ def place(columns, ports, tech, template, work_limit=20.0, seed=1, log=print):
         for i in range(count)
     ]
     placed.sort(key=lambda p: p.x)
-    used = best_width
-    sites = -(-used // template.site_width)
-    cell_width = sites * template.site_width
-    shift = (cell_width - used) // 2
-    for p in placed:
-        p.x += shift
     status = "optimal" if status_width == status_span == "OPTIMAL" else "feasible, not proven optimal"
     contacted = {net: needs_contact(net, counts) for net in counts}
-    return Placement(width=cell_width, columns=placed, status=status, work=work, contacted=contacted)
+    result = Placement(width=0, columns=placed, status=status, work=work, contacted=contacted, used=best_width)
+    return centre(result, template)
+
+
+def centre(placement, template):
+    """Rounds the used width up to whole sites and centres the columns in it."""
+    sites = -(-placement.used // template.site_width)
+    placement.width = sites * template.site_width
+    shift = (placement.width - placement.used) // 2
+    for p in placement.columns:
+        p.x += shift - placement.shift
+    placement.shift = shift
+    return placement
+
+
+def spread(placement, extra, template):
+    """A copy with extra room at every gap that no bare shared diffusion bridges.
+
+    Where routing fails at the least width, the columns move apart at the diffusion
+    breaks and contacted junctions, which opens columns for Metal1 and Metal2 between them.
+    """
+    columns = [PlacedColumn(column=p.column, x=p.x, flip=dict(p.flip)) for p in placement.columns]
+    moved = 0
+    for left, right in zip(placement.columns, columns[1:]):
+        bare = any(
+            left.finger(kind) is not None and right.finger(kind) is not None
+            and left.right(kind) == right.left(kind) and not placement.contacted.get(left.right(kind), True)
+            for kind in KINDS
+        )
+        if not bare:
+            moved += extra
+        right.x += moved
+    result = Placement(
+        width=0, columns=columns, status=placement.status, work=placement.work,
+        contacted=placement.contacted, used=placement.used + moved, shift=placement.shift,
+    )
+    return centre(result, template)
