@@ -109,7 +109,7 @@ Results
 The figures come from the build logs in ``build/log`` and ``build/cases/log``, written by
 ``make`` and ``make case`` on the commit that adds this table. gd8_tap_1 and the fills
 are drawn from the template and need no solver. Placement took 0.00 units of work on
-gd8_inv_1 and 0.37 on latch_keeper.
+gd8_inv_1 and 0.46 on latch_keeper.
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +139,7 @@ gd8_inv_1 and 0.37 on latch_keeper.
 
 ``latch_keeper`` is ``tests/cases/latch_keeper.spice``: a clocked latch whose keeper uses
 0.30 um devices, with a 2/1 um NMOS capacitor folded into three fingers. ``make case``
-took 4 min 1 s here, most of it routing, and signoff's drc, lvs, lef and abutment checks
+took 4 min 55 s here, most of it routing, and signoff's drc, lvs, lef and abutment checks
 passed on it. Two builds of it with different Python hash seeds gave byte-identical GDS
 and LEF.
 

@@ -223,9 +223,9 @@ def place(columns, ports, tech, template, work_limit=20.0, seed=1, log=print):
             sum(gaps.values())
             + sum(end_extent(spacing, columns[i], template) * (firsts[i] + lasts[i]) for i in range(count))
         )
-        return model, flip, arcs, firsts, lasts, width
+        return model, flip, arcs, gaps, firsts, lasts, width
 
-    def solve(model, stage, hint=None):
+    def solve(model, stage):
         solver = cp_model.CpSolver()
         solver.parameters.num_workers = 1
         solver.parameters.random_seed = seed
@@ -238,7 +238,7 @@ def place(columns, ports, tech, template, work_limit=20.0, seed=1, log=print):
         return solver, name
 
     # stage 1: width
-    model, flip, arcs, firsts, lasts, width = build_model()
+    model, flip, arcs, gaps, firsts, lasts, width = build_model()
     model.Minimize(width)
     solver, status_width = solve(model, "width")
     best_width = round(solver.ObjectiveValue())
@@ -248,23 +248,14 @@ def place(columns, ports, tech, template, work_limit=20.0, seed=1, log=print):
     hint_flips = [{k: solver.Value(f[k]) for k in KINDS} for f in flip]
 
     # stage 2: net spans at that width
-    model, flip, arcs, firsts, lasts, width = build_model()
+    model, flip, arcs, gaps, firsts, lasts, width = build_model()
     model.Add(width <= best_width)
     x = [model.NewIntVar(0, span, f"x{i}") for i in range(count)]
     for i in range(count):
         model.Add(x[i] == end_extent(spacing, columns[i], template)).OnlyEnforceIf(firsts[i])
         model.Add(x[i] + end_extent(spacing, columns[i], template) <= best_width).OnlyEnforceIf(lasts[i])
     for (i, j), arc in arcs.items():
-        poly, rows = tables[(i, j)]
-        model.Add(x[j] - x[i] >= max([poly] + [min(t.values()) for t in rows.values()])).OnlyEnforceIf(arc)
-        for kind, table in rows.items():
-            for (left_flip, right_flip), value in table.items():
-                literals = [
-                    arc,
-                    flip[i][kind] if left_flip else flip[i][kind].Not(),
-                    flip[j][kind] if right_flip else flip[j][kind].Not(),
-                ]
-                model.Add(x[j] - x[i] >= value).OnlyEnforceIf(literals)
+        model.Add(x[j] - x[i] >= gaps[(i, j)]).OnlyEnforceIf(arc)
     for key, arc in arcs.items():
         model.AddHint(arc, hint_arcs[key])
     for i in range(count):

@@ -6,8 +6,9 @@ columns, Via1 and Metal2 on the Metal2 tracks, and a choice of poly contacts per
 Each element carries its drawn shapes. Two elements that touch, or that sit closer than
 a spacing rule, never carry two nets; within one net, such a pair needs an element that
 fills the gap. An integer flow joins each net's terminals. A shortest-path routing, one
-net at a time, gives the solver its starting point. Minimum-area faults, spacing faults
-inside a net and floating pieces found in a solution come back as cuts for another round.
+net at a time, gives the solver its starting point. After each solve, pieces of a net
+that reach none of its terminals are dropped, and minimum-area faults and spacing faults
+inside a net come back as cuts for another round.
 """
 
 import heapq
@@ -417,6 +418,14 @@ def route(geometry, tech, template, ports, work_limit=60.0, seed=1, log=print):
                 if kind == "apart" and not bridges:
                     allowed[b].discard(net)
 
+    net_number = {net: k + 1 for k, net in enumerate(nets)}
+    node_index = {e.key: i for i, e in enumerate(elements) if e.kind == "node"}
+    incident = {}
+    for index, element in enumerate(elements):
+        if element.kind == "edge":
+            for end in element.ends:
+                incident.setdefault(end, []).append(index)
+
     cuts = []
     rounds = 0
     total_work = 0.0
@@ -435,7 +444,6 @@ def route(geometry, tech, template, ports, work_limit=60.0, seed=1, log=print):
         nets_of = {}
         for (net, index) in use:
             nets_of.setdefault(index, []).append(net)
-        net_number = {net: k + 1 for k, net in enumerate(nets)}
         occupied, owner = {}, {}
         for index, members in nets_of.items():
             terms = [(n, use[(n, index)]) for n in members]
@@ -478,12 +486,6 @@ def route(geometry, tech, template, ports, work_limit=60.0, seed=1, log=print):
                 model.Add(ui + uj - 1 <= sum(fill)).WithName(rule)
 
         # nodes follow their edges, and an edge needs its nodes
-        incident = {}
-        for index, element in enumerate(elements):
-            if element.kind == "edge":
-                for end in element.ends:
-                    incident.setdefault(end, []).append(index)
-        node_index = {e.key: i for i, e in enumerate(elements) if e.kind == "node"}
         for key, index in node_index.items():
             for net in nets_of.get(index, []):
                 var = use[(net, index)]
@@ -633,11 +635,11 @@ def complete_hint(model, use, hint, seed):
     status = solver.Solve(model)
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         return
+    solution = solver.ResponseProto().solution
     model.ClearHints()
     proto = model.Proto()
-    for index in range(len(proto.variables)):
-        model.proto.solution_hint.vars.append(index)
-        model.proto.solution_hint.values.append(solver.ResponseProto().solution[index])
+    proto.solution_hint.vars.extend(range(len(proto.variables)))
+    proto.solution_hint.values.extend(solution)
 
 
 def greedy(grid, nets, terminals, allowed, fixed_net, relations, strip_nodes, log, rounds=40):

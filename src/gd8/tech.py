@@ -171,7 +171,7 @@ def read_map(path):
         if name == "NAME":
             if purposes[0].endswith("/PIN"):
                 layers[purposes[0].replace("/PIN", ".text")] = (layer, datatype)
-        elif "NET" in purposes or purposes == ["PIN"] and name.startswith(("Via", "TopVia")):
+        elif "NET" in purposes or (purposes == ["PIN"] and name.startswith(("Via", "TopVia"))):
             layers.setdefault(f"{name}.drawing", (layer, datatype))
         elif purposes == ["PIN", "LEFPIN"]:
             layers[f"{name}.pin"] = (layer, datatype)

@@ -118,7 +118,6 @@ def build(tech):
     well_edge = (low + high) // 2
 
     # horizontal margins, half of each spacing rule so that neighbours abut
-    # PMOS diffusion keeps pSD.c from the edge too, since the tap beside it has no pSD there
     def half_up(value):
         return (value + 1) // 2
 
@@ -147,6 +146,7 @@ def build(tech):
         nwell_overhang=tech.rule("NW.e"),
         psd_top=max(row_height, pmos_top + tech.rule("pSD.i")),
         activ_margin=activ_margin,
+        # PMOS diffusion keeps pSD.c from the edge too, since the tap beside it has no pSD there
         pmos_margin=max(activ_margin, tech.rule("pSD.c")),
         poly_margin=half_up(tech.rule("Gat.b")),
         m1_margin=half_up(tech.rule("M1.b")),
