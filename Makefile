@@ -13,7 +13,7 @@ CELLS := gd8_inv_1 gd8_tap_1 gd8_fill_1 gd8_fill_2
 CELLS_STAMP := build/.cells
 GENERATOR := $(shell find src/gd8 -name '*.py' 2>/dev/null) $(wildcard cells/*.spice)
 
-.PHONY: all views picture case test clean kit
+.PHONY: all views picture case tap-corners test clean kit
 .DELETE_ON_ERROR:
 
 all: kit $(CELLS_STAMP)
@@ -52,15 +52,30 @@ case: $(CELLS_STAMP)
 	PYTHONPATH=src $(VENV_PYTHON) -m gd8.build --out build/cases --cells-dir tests/cases latch_keeper
 	signoff run tests/cases/latch_keeper.toml --only drc,lvs,lef,abutment
 
+# Abutment case
+# Three small generator cases widen the library until the abutment sample lays taps of
+# two rows corner to corner across their VDD rail. It takes about a minute, so the tests
+# run it.
+TAP_CORNER_CELLS := inv_2 inv_4 buf_4
+TAP_CORNER_STAMP := build/cases/.tap_corners
+
+$(TAP_CORNER_STAMP): $(VENV_STAMP) $(GENERATOR) $(TAP_CORNER_CELLS:%=tests/cases/%.spice) Makefile | kit
+	PYTHONPATH=src $(VENV_PYTHON) -m gd8.build --out build/cases --cells-dir tests/cases $(TAP_CORNER_CELLS)
+	touch $@
+
+tap-corners: $(CELLS_STAMP) $(TAP_CORNER_STAMP)
+	signoff run tests/cases/tap_corners.toml --only drc,lvs,lef,abutment
+
 # Tests and sign-off
-# Sign-off runs even when pytest fails, so that one run reports both. pytest
-# exits 5 when it collects nothing, and we say so because the tests folder is
-# never meant to be empty.
+# Sign-off runs even when pytest or the abutment case fails, so that one run
+# reports all three. pytest exits 5 when it collects nothing, and we say so
+# because the tests folder is never meant to be empty.
 test: kit $(VENV_STAMP)
 	@status=0; \
 	PYTHONPATH=src $(VENV_PYTHON) -m pytest -q tests || { \
 		code=$$?; status=1; \
 		if [ $$code -eq 5 ]; then echo "error: pytest collected no tests" >&2; fi; }; \
+	$(MAKE) --no-print-directory tap-corners || status=1; \
 	signoff run signoff/gd8.toml || status=1; \
 	exit $$status
 

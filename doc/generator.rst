@@ -136,12 +136,39 @@ gd8_inv_1 and 0.46 on latch_keeper.
      - optimal
      - feasible, not proven optimal, 6 rounds
      - 60.0
+   * - inv_2
+     - 2
+     - 2
+     - 1.92 um
+     - optimal
+     - optimal, 1 round
+     - 0.20
+   * - inv_4
+     - 2
+     - 4
+     - 2.88 um
+     - optimal
+     - optimal, 1 round
+     - 0.33
+   * - buf_4
+     - 4
+     - 5
+     - 3.36 um
+     - optimal
+     - optimal, 5 rounds
+     - 2.52
 
 ``latch_keeper`` is ``tests/cases/latch_keeper.spice``: a clocked latch whose keeper uses
 0.30 um devices, with a 2/1 um NMOS capacitor folded into three fingers. ``make case``
 took 4 min 55 s here, most of it routing, and signoff's drc, lvs, lef and abutment checks
 passed on it. Two builds of it with different Python hash seeds gave byte-identical GDS
 and LEF.
+
+``inv_2``, ``inv_4`` and ``buf_4`` in ``tests/cases`` are the cells of the abutment
+case. The two inverters have twice and four times the drive of gd8_inv_1 in two and four
+fingers, and the buffer drives through a four-finger output stage. Their rows come from
+``make tap-corners`` on the commit that adds them. The three built in 29 s on one core
+here, and signoff's drc, lvs, lef and abutment checks passed on them with the library.
 
 Limits
 ------

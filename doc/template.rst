@@ -105,16 +105,38 @@ flip without a seam. The edge is the middle of the window that the rules leave.
    * - pSD upper edge
      - y = 3.39 um, 0.03 um into the flipped row
      - pSD.i, 0.30 um beyond the PMOS gates
+   * - pSD along the VDD edge
+     - from y = 3.08 um to the upper edge, across the whole width of every cell, the
+       tap included
+     - pSD.a, so that the pSD of two rows always meets along at least its least width
 
 Taps
 ----
 
 Logic cells carry no ties of their own. gd8_tap_1 is two sites wide and holds an NWell
 tie (Activ in NWell, no pSD) under the VDD side and a substrate tie (Activ in pSD) under
-the VSS side, each with one contact and a Metal1 strap to its rail. Its pSD keeps
-0.155 um, half of pSD.b, from each side so that two taps may abut, and it grows in height
-until it meets the pSD.k area. One site is too narrow, because a tie contact needs
-0.30 um of Activ and the Activ must keep half of Act.b from each edge.
+the VSS side, each with one contact and a Metal1 strap to its rail. The substrate tie's
+pSD keeps 0.155 um, half of pSD.b, from each side so that two taps may abut, and it grows
+in height until it meets the pSD.k area. One site is too narrow, because a tie contact
+needs 0.30 um of Activ and the Activ must keep half of Act.b from each edge.
+
+The tap also carries the strip of pSD along the VDD edge that every other cell has, from
+y = 3.08 um to 3.39 um across its whole width. Without it, a tap in one row that ends at
+the x where a tap in the flipped row begins leaves the pSD of the two rows joined only by
+the 0.06 um that both draw past the rail, a neck that fails pSD.a. With it, every cell
+draws pSD over the same 0.31 um band at its full width, so the two rows of a pair share
+an unbroken band from 3.08 um to 3.64 um whatever cells and flips meet there. We chose
+this over stopping pSD at the row edge, which would lower the PMOS band by 0.03 um for
+pSD.i and still leave the two rows' pSD touching only at a corner beside a tap.
+``tests/cases/tap_corners.toml`` reaches the arrangement on purpose. Its library is wide
+enough that signoff's abutment sample lays taps of two rows corner to corner, and
+``make test`` runs it.
+
+To make room for the strip, the NWell tie sits lower than the PMOS band. Its Activ keeps
+pSD.d1 (0.03 um) below the strip and runs from y = 2.75 um to 3.05 um, and its contact is
+centred at y = 2.90 um, 0.04 um below track 7. The contact then keeps 0.10 um from the
+strip, where Cnt.g1 asks for 0.09 um. The substrate tie stays on track 1, from
+y = 0.27 um to 0.57 um.
 
 Taps go at most 36 um apart in every row and staggered between rows, so that every
 diffusion lies within 20 um of a tie of its well, as LU.a and LU.b ask. OpenROAD's

@@ -15,8 +15,8 @@ MACRO gd8_tap_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.35 2.86 0.61 3.02 ;
-        RECT 0.4 3.02 0.56 3.22 ;
+        RECT 0.35 2.82 0.61 2.98 ;
+        RECT 0.4 2.98 0.56 3.22 ;
         RECT 0 3.22 0.96 3.5 ;
     END
   END VDD

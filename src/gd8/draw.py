@@ -58,11 +58,11 @@ class Canvas:
         self.layout.write(str(path), options)
 
 
-def row_layers(canvas, template, width, upper_psd=True):
+def row_layers(canvas, template, width, psd_bottom=None):
     canvas.rect("boundary", (0, 0, width, template.row_height))
     canvas.rect("NWell", (-template.nwell_overhang, template.well_edge, width + template.nwell_overhang, template.nwell_top))
-    if upper_psd:
-        canvas.rect("pSD", (0, template.well_edge, width, template.psd_top))
+    psd_bottom = template.well_edge if psd_bottom is None else psd_bottom
+    canvas.rect("pSD", (0, psd_bottom, width, template.psd_top))
     rail = template.rail_width // 2
     canvas.rect("Metal1", (0, -rail, width, rail), "VSS")
     canvas.rect("Metal1", (0, template.row_height - rail, width, template.row_height + rail), "VDD")
@@ -115,7 +115,7 @@ def tap_cell(name, tech, template, path):
     """Substrate tie under the VSS rail side and NWell tie under the VDD side, strapped to the rails."""
     canvas = Canvas(name, tech)
     width = template.tap_sites * template.site_width
-    row_layers(canvas, template, width, upper_psd=False)
+    row_layers(canvas, template, width, psd_bottom=template.tap_psd_bottom)
     contact = template.contact
     pitch = contact + tech.rule("Cnt.b")
     endcap = tech.rule("M1.c1")
@@ -132,11 +132,7 @@ def tap_cell(name, tech, template, path):
     span = count * pitch - tech.rule("Cnt.b")
     left = (width - span) // 2
     xs = [left + i * pitch for i in range(count)]
-    for net, (low, high), track in (
-        ("VSS", (template.nmos_bottom, template.nmos_bottom + template.tie_height), 1),
-        ("VDD", (template.pmos_top - template.tie_height, template.pmos_top), 7),
-    ):
-        y = template.tracks[track]
+    for net, (low, high, y) in (("VSS", template.ptie), ("VDD", template.ntie)):
         canvas.rect("Activ", (activ_x[0], low, activ_x[1], high))
         for x in xs:
             canvas.rect("Cont", (x, y - contact // 2, x + contact, y + contact // 2))

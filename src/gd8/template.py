@@ -44,6 +44,9 @@ class Template:
     m2_margin: int
     tie_height: int
     tie_psd_inset: int
+    ptie: tuple
+    ntie: tuple
+    tap_psd_bottom: int
     tap_sites: int
 
     @property
@@ -96,10 +99,23 @@ def build(tech):
     nmos_max_width = nmos_top_max - nmos_bottom
     pmos_max_width = pmos_top - pmos_bottom_min
 
+    # upper pSD edge
+    psd_top = max(row_height, pmos_top + tech.rule("pSD.i"))
+
     # ties in the tap cell
+    # The tap carries pSD across its whole width along the VDD edge, pSD.a high and
+    # ending where the logic cells' pSD ends. Without it, where taps of two rows meet
+    # corner to corner, the rows' pSD is joined only by the 0.06 um that both draw past
+    # the rail. The NWell tie moves down to keep pSD.d1 and Cnt.g1 from that strip.
     tie_height = contact + 2 * contact_activ
-    ptie_top = nmos_bottom + tie_height
-    ntie_bottom = pmos_top - tie_height
+    ptie = (nmos_bottom, nmos_bottom + tie_height, tracks[1])
+    tap_psd_bottom = psd_top - tech.rule("pSD.a")
+    ntie_top = tap_psd_bottom - tech.rule("pSD.d1")
+    ntie_contact = ntie_top - contact_activ - contact // 2
+    if tap_psd_bottom - (ntie_contact + contact // 2) < tech.rule("Cnt.g1"):
+        raise techmod.TechError("the tap's NWell tie contact is closer than Cnt.g1 to its pSD")
+    ntie = (ntie_top - tie_height, ntie_top, ntie_contact)
+    ptie_top, ntie_bottom = ptie[1], ntie[0]
 
     # well and implant edge
     low = max(
@@ -144,7 +160,7 @@ def build(tech):
         well_window=(low, high),
         nwell_top=row_height + tech.rule("NW.c"),
         nwell_overhang=tech.rule("NW.e"),
-        psd_top=max(row_height, pmos_top + tech.rule("pSD.i")),
+        psd_top=psd_top,
         activ_margin=activ_margin,
         # PMOS diffusion keeps pSD.c from the edge too, since the tap beside it has no pSD there
         pmos_margin=max(activ_margin, tech.rule("pSD.c")),
@@ -153,5 +169,8 @@ def build(tech):
         m2_margin=half_up(tech.rule("M2.b")),
         tie_height=tie_height,
         tie_psd_inset=max(tech.rule("pSD.d") - activ_margin, half_up(tech.rule("pSD.b"))),
+        ptie=ptie,
+        ntie=ntie,
+        tap_psd_bottom=tap_psd_bottom,
         tap_sites=2,
     )
