@@ -54,7 +54,7 @@ case: $(CELLS_STAMP)
 
 # Abutment case
 # Three small generator cases widen the library until the abutment sample lays taps of
-# two rows corner to corner across their VDD rail. It takes about a minute, so the tests
+# two rows corner to corner across their VDD rail. It is short enough for the tests to
 # run it.
 TAP_CORNER_CELLS := inv_2 inv_4 buf_4
 TAP_CORNER_STAMP := build/cases/.tap_corners

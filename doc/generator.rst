@@ -167,8 +167,9 @@ and LEF.
 ``inv_2``, ``inv_4`` and ``buf_4`` in ``tests/cases`` are the cells of the abutment
 case. The two inverters have twice and four times the drive of gd8_inv_1 in two and four
 fingers, and the buffer drives through a four-finger output stage. Their rows come from
-``make tap-corners`` on the commit that adds them. The three built in 29 s on one core
-here, and signoff's drc, lvs, lef and abutment checks passed on them with the library.
+the logs of ``make tap-corners`` on the commit that adds them, where signoff's drc, lvs,
+lef and abutment checks passed on them with the library. ``gd8.build`` built the three
+in 29 s on one core here, on the same sources.
 
 Limits
 ------

@@ -130,7 +130,9 @@ this over stopping pSD at the row edge, which would lower the PMOS band by 0.03 
 pSD.i and still leave the two rows' pSD touching only at a corner beside a tap.
 ``tests/cases/tap_corners.toml`` reaches the arrangement on purpose. Its library is wide
 enough that signoff's abutment sample lays taps of two rows corner to corner, and
-``make test`` runs it.
+``make test`` runs it. The planted fault ``tests/faults/tap_without_band.patch`` takes
+the band off the tap, and the case must then fail on pSD.a. So if a change to the cells
+moves the sample away from that arrangement, the fault goes uncaught and sign-off fails.
 
 To make room for the strip, the NWell tie sits lower than the PMOS band. Its Activ keeps
 pSD.d1 (0.03 um) below the strip and runs from y = 2.75 um to 3.05 um, and its contact is

@@ -15,7 +15,7 @@ The kit is found through `PDK_ROOT`, the folder that holds `ihp-sg13g2` (`/opt/p
 
 The LEF in `lef/` is committed. After a change to the generator, `make views` copies the rebuilt LEF there, and sign-off compares the committed views with the ones it rebuilds. `make clean` removes `build/`.
 
-`make tap-corners` is the abutment case. It builds three small generator cases from `tests/cases/` (inv_2, inv_4 and buf_4) into `build/cases/` and runs signoff's drawn checks on `tests/cases/tap_corners.toml`, whose library is wide enough that the abutment sample lays taps of two rows corner to corner across their VDD rail. It takes about a minute, and `make test` runs it.
+`make tap-corners` is the abutment case. It builds three small generator cases from `tests/cases/` (inv_2, inv_4 and buf_4) into `build/cases/` and runs signoff's drawn checks on `tests/cases/tap_corners.toml`, whose library is wide enough that the abutment sample lays taps of two rows corner to corner across their VDD rail. It is short enough for CI, so `make test` runs it.
 
 `make case` builds `tests/cases/latch_keeper.spice`, a 13-device latch with long-channel devices and an NMOS capacitor, and runs signoff's drawn checks on it. It takes minutes, so CI leaves it out, and `doc/generator.rst` gives its last result. `make picture` draws `doc/gd8_inv_1.png` again.
 
