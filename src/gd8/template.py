@@ -115,18 +115,17 @@ def build(tech):
     if tap_psd_bottom - (ntie_contact + contact // 2) < tech.rule("Cnt.g1"):
         raise techmod.TechError("the tap's NWell tie contact is closer than Cnt.g1 to its pSD")
     ntie = (ntie_top - tie_height, ntie_top, ntie_contact)
-    ptie_top, ntie_bottom = ptie[1], ntie[0]
 
     # well and implant edge
     low = max(
         nmos_top_max + tech.rule("NW.d"),
-        ptie_top + tech.rule("NW.f"),
+        ptie[1] + tech.rule("NW.f"),
         nmos_top_max + tech.rule("pSD.j"),
         nmos_top_max + tech.rule("pSD.d"),
     )
     high = min(
         pmos_bottom_min - tech.rule("NW.c"),
-        ntie_bottom - tech.rule("NW.e"),
+        ntie[0] - tech.rule("NW.e"),
         pmos_bottom_min - tech.rule("pSD.c"),
     )
     if low > high:
