@@ -5,10 +5,11 @@ The first design review read the plan for faults in ordinary operation, at limit
 mode changes, and against the budgets. Each finding came with a failing case, the plan
 was changed to remove it, and no limit was eased.
 
-Nothing of the flip-flop exists yet. The first issue builds the row template, the layout
-generator and gd8_inv_1, gd8_tap_1, gd8_fill_1 and gd8_fill_2, so every finding below is
-covered by a bench or spec row that is not built yet and stands on the pending list under
-the key given.
+gd8_dffr_1 now exists as a schematic, and ``benches/master.sp`` and ``benches/hold.sp``
+hold it to the master rows. It has no layout yet, so every row stands on the pending list
+for the layout even where the schematic meets it. ``doc/master.rst`` gives the design and
+every figure below, and the runs are ``signoff run signoff/gd8.toml``, whose spec check
+runs the benches on the schematic, and the study decks in ``benches/studies``.
 
 Findings
 --------
@@ -33,8 +34,10 @@ The plan is "gd8: an 8-track flip-flop library for IHP SG13G2", and the first re
      - The slave must set on the smallest settled swing with 0.10 V to spare. A ratioed
        latch with PMOS set devices gated by M_N and M, or a differential sense stage, is
        chosen by study (Flip-flop circuit, Slave).
-     - ``slave_margin`` and ``capture`` in ``benches/master.sp``. Not built yet, pending
-       as ``gd8:spec:slave_margin`` and ``gd8:spec:capture``.
+     - ``slave_margin`` and ``capture`` in ``benches/master.sp``, met on the schematic.
+       The slave is a clocked sense stage, and ``benches/studies/ratioed_*.sp`` shows why
+       a ratioed latch was not taken. Pending for the layout as ``gd8:spec:slave_margin``
+       and ``gd8:spec:capture``.
    * - R2
      - P5 leaves node C on a subthreshold tail well above VSS, so every evaluation after
        the first starts higher and the swing shrinks over many cycles, at the slow corner
@@ -45,9 +48,11 @@ The plan is "gd8: an 8-track flip-flop library for IHP SG13G2", and the first re
        less than 1 mV per cycle and fails after 64 cycles. The pair, N3 and P5 are drawn
        longer for their lower threshold, and the slow cold corner is a stretch row
        (Headroom at 1.2 V).
-     - ``master_swing``, ``master_swing_margin`` and ``master_swing_cold`` in
-       ``benches/master.sp``. Not built yet, pending as ``gd8:spec:master_swing``,
-       ``gd8:spec:master_swing_margin`` and ``release:spec:master_swing_cold``.
+     - ``master_swing`` and ``master_swing_margin`` in ``benches/master.sp``, met on the
+       schematic after the settling that the bench requires, and the settling rule's
+       tests in ``tests/test_benches.py``. ``master_swing_cold`` is missed, as the plan
+       expects. Pending as ``gd8:spec:master_swing``, ``gd8:spec:master_swing_margin`` and
+       ``release:spec:master_swing_cold``.
    * - R3
      - Clock-to-Q depends on how long CLK was low before the edge. signoff sees only edges
        from DC and an isolated pulse, so a Liberty taken in one state fails in the other.
@@ -57,16 +62,19 @@ The plan is "gd8: an 8-track flip-flop library for IHP SG13G2", and the first re
        ``[models] differs`` is declared only if signoff's isolated pulse cannot exercise it
        (Views and characterisation).
      - ``history``, ``pulse_width_works`` and ``pulse_width_tight`` in
-       ``benches/master.sp``. Not built yet, pending as ``gd8:spec:history`` and the two
-       pulse rows.
+       ``benches/master.sp``, met on the schematic against a DC start and the stated CLK
+       low width. The Liberty does not exist yet, so the rows stand for the layout as
+       ``gd8:spec:history`` and the two pulse rows.
    * - R4
      - A CLK low min_pulse_width read off P5's recovery cannot fail 30% short of itself,
        because C hardly moves over that stretch.
      - high
      - The width comes from the same bisection and pass criterion as the other
        constraints, run in the settled state.
-     - ``pulse_width_works`` and ``pulse_width_tight`` in ``benches/master.sp``. Not built
-       yet, pending as ``gd8:spec:pulse_width_works`` and ``gd8:spec:pulse_width_tight``.
+     - ``pulse_width_works`` and ``pulse_width_tight`` in ``benches/master.sp``, met on the
+       schematic at a low width found by ``benches/studies/sweep.py`` in the settled
+       state. Pending for the layout as ``gd8:spec:pulse_width_works`` and
+       ``gd8:spec:pulse_width_tight``.
    * - R5
      - The characterisation budget was about ten times too small for five by five
        constraint tables with long bisections.
@@ -85,16 +93,20 @@ The plan is "gd8: an 8-track flip-flop library for IHP SG13G2", and the first re
      - The C1 row holds at tt only, with the target swing, and C1 is measured by charge
        over its real excursion. The threshold is that of the NMOS driven by M and M_N at
        its drawn size, and the table is corrected (Headroom at 1.2 V).
-     - ``c1_sizing`` and ``master_swing_margin`` in ``benches/master.sp``. Not built yet,
-       pending as ``gd8:spec:c1_sizing`` and ``gd8:spec:master_swing_margin``.
+     - ``c1_sizing`` and ``master_swing_margin`` in ``benches/master.sp``, with C1 by
+       charge from a replica and Vtn from replicas that ``tests/test_benches.py`` holds to
+       the drawn sizes. ``c1_sizing`` is missed on the schematic and stands as
+       ``gd8:spec:c1_sizing/schematic``.
    * - R7
      - With RESET_B and CLK both low, the reset PMOS on C fought P5, and every flip-flop in
        reset drew a static current far above the kit's flip-flop in the same state.
      - medium
      - N4, an NMOS gated by RESET_B, sits in series under P5, so reset cuts P5 off instead
        of fighting it (Reset and set).
-     - ``static_current_vs_kit`` in ``benches/vs_kit.py``. Not built yet, pending as
-       ``gd8:spec:static_current_vs_kit``.
+     - N4 is in ``cells/gd8_dffr_1.spice``, and ``benches/studies/static_*.sp`` shows no
+       conducting path in any state. ``static_current_vs_kit`` in ``benches/vs_kit.py`` is
+       not written yet and stands as ``gd8:spec:static_current_vs_kit``; the study puts the
+       schematic's leakage above the row's ratio with CLK low.
    * - R8
      - tapcell's ``-distance`` is half the tap pitch in inner rows, so a value of 36 put
        taps 72 um apart and broke LU.a and LU.b on the routed block.
@@ -111,9 +123,10 @@ The plan is "gd8: an 8-track flip-flop library for IHP SG13G2", and the first re
      - P5 and C1 are sized on the settled schematic before any layout, and the clock
        energy counts the charge into the CLK pin. The area row stays binding, and if it is
        missed, the slave or the sizing changes, never the limit.
-     - ``dffr_area`` on the layout of gd8_dffr_1, and ``clock_energy_vs_kit`` in
-       ``benches/vs_kit.py``. Not built yet, pending as ``gd8:spec:dffr_area`` and
-       ``release:spec:clock_energy_vs_kit``.
+     - P5 and C1 are sized on the settled schematic, and ``benches/studies/clock_*.sp``
+       measures the CLK pin at about twice the kit's. ``dffr_area`` waits for the layout
+       and ``clock_energy_vs_kit`` for ``benches/vs_kit.py``, pending as
+       ``gd8:spec:dffr_area`` and ``release:spec:clock_energy_vs_kit``.
 
 Second review
 -------------
@@ -202,9 +215,13 @@ last cycle, and the 7th in ``s3_floor_ss.sp``, the first whose C moved by less t
        ``s2_disturb_tt.sp``, tt. D falling 150 ps or 250 ps after a settled edge, which
        meets the hold found from DC, leaves M at 807 to 1063 mV at the end of the high
        phase, so the master has taken the new value.
-     - **Not built yet.** ``benches/master.sp`` applies the Liberty setup, hold and minimum
-       CLK high width to the settled cell at the minimum low width and counts every miss
-       in ``capture_errors``. Pending as ``review:S1``.
+     - **Built.** The capture copy of ``benches/master.sp`` runs the cell at the least low
+       width and the least high width with D valid only from the stated setup time to the
+       stated hold time, and counts every miss after the first cycle in
+       ``capture_errors``. It counts none on the schematic. The stated times come from
+       ``benches/studies/sweep.py`` until the characteriser bisects them, and the hold
+       time that the settled cell needs, 200 ps at tt and 500 ps at ss, bears the case
+       out.
    * - S2
      - When D falls while CLK is high, N2 joins M_N to C. The case expected charge sharing
        with C1 to pull M_N down by about 0.6 V, past the slave's trip, so that Q follows D.
@@ -215,11 +232,11 @@ last cycle, and the 7th in ``s3_floor_ss.sp``, the first whose C moved by less t
        700 ps by 71 to 87 mV. With the series NMOS the drop stays at or under 282 mV, but
        the settled swing falls to 313 to 324 mV and M no longer falls by 0.45 V once
        settled.
-     - **Not built yet.** M_N comes near or past the trip only when D falls just after M
-       has tripped following a long low phase. ``benches/hold.sp`` changes D from the
-       Liberty hold time to the end of the high phase, after a long low phase and
-       settled, and P3 and P4 are sized against ``q_disturbance``. The series NMOS is not
-       taken, since it breaks ``master_swing``. Pending as ``review:S2``.
+     - **Built.** ``benches/hold.sp`` moves D away from the stored value at the stated
+       hold time, in the middle of the high phase and near its end, after a long low phase
+       and on 32 cycles after it. The sense stage has decided by then, so Q stays within
+       ``q_disturbance`` on the schematic. The series NMOS is not taken, since it breaks
+       ``master_swing``.
    * - S3
      - At ss the first evaluation from DC swings far more than a settled one, so a slave
        PMOS driven by M sees a large overdrive on one edge and almost none on the other,
@@ -232,11 +249,11 @@ last cycle, and the 7th in ``s3_floor_ss.sp``, the first whose C moved by less t
        27.0 fJ, before the inverter that would make CLK_N is counted.
      - **Already handled.** ``history`` bounds the settled clock-to-Q to 5% of the Liberty
        value, and ``slave_margin`` asks the settled low level to clear the slave's trip by
-       0.10 V. Both would fail at this sizing. Clearing C is a candidate for the master
-       design, with C1 resized for a zero floor and its clock load counted in
-       ``clock_energy_vs_kit``. Both rows stand on the pending list as
-       ``gd8:spec:history`` and ``gd8:spec:slave_margin``.
+       0.10 V. Both would fail with a slave that trips at a fixed drop of M. The sense
+       stage of gd8_dffr_1 decides on CLK_D, a fixed delay after the edge, so its
+       clock-to-Q hardly follows the swing, and it trips on a few tens of millivolts.
+       Both rows are met on the schematic, and clearing C through a CLK_N device was not
+       needed.
 
-The cases that are not built yet stand on ``signoff/pending`` as ``review:S1`` and
-``review:S2``, beside the rows for every cell, spec row and planted fault of the plan
-that is not built yet.
+S1 and S2 are now held by benches, and their rows stand on ``signoff/pending`` only for
+the layout of gd8_dffr_1.

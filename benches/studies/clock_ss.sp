@@ -1,0 +1,6 @@
+CLK pin capacitance of gd8_dffr_1 and sg13g2_dfrbp_1, ss 1.08 V 125 C
+.lib cornerMOSlv.lib mos_ss
+.temp 125
+.param supply=1.08
+.include clock.inc
+.end

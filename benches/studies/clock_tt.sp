@@ -1,0 +1,6 @@
+CLK pin capacitance of gd8_dffr_1 and sg13g2_dfrbp_1, tt 1.2 V 25 C
+.lib cornerMOSlv.lib mos_tt
+.temp 25
+.param supply=1.2
+.include clock.inc
+.end

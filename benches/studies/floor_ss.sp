@@ -1,0 +1,6 @@
+Floor of node C against the CLK low phase, ss 1.08 V 125 C
+.lib cornerMOSlv.lib mos_ss
+.temp 125
+.param supply=1.08 low_min=400p high=1.2n
+.include floor.inc
+.end

@@ -43,7 +43,19 @@ Python 3.11 or newer with `venv` is needed for the generator. `make` installs it
 | gd8_fill_1 | row filler | 1 site, 0.48 um | 1.61 um2 |
 | gd8_fill_2 | row filler | 2 sites, 0.96 um | 3.23 um2 |
 
-Widths and areas are the LEF sizes that `make` writes. The flip-flops of the plan, the buffer and the tie cells are not built yet, and `signoff/pending` lists them. `doc/template.rst` describes the row.
+Widths and areas are the LEF sizes that `make` writes. `doc/template.rst` describes the row.
+
+gd8_dffr_1, the rising-edge D flip-flop with asynchronous reset, exists as a schematic, `cells/gd8_dffr_1.spice`, and has no layout yet. `doc/master.rst` explains its master and slave and gives every figure of the master rows on the schematic. The other flip-flops of the plan, the buffer and the tie cells are not built yet, and `signoff/pending` lists them.
+
+## Benches
+
+`benches/master.sp` and `benches/hold.sp` are signoff bench decks that run every flip-flop of the library. The first holds the master to the specification's settled-state rows, the second measures how far Q strays when D moves or RESET_B is released while CLK is high. Each writes its waveforms to tables in its run folder, and `benches/master.py` and `benches/hold.py` turn them into the figures. They run inside `signoff run signoff/gd8.toml`, and on the schematic alone with
+
+```
+signoff sim signoff/gd8.toml master hold --schematic
+```
+
+which takes about five minutes on five cores. `benches/studies/` holds the schematic studies behind the sizing, each run by hand with `benches/studies/run DECK`, and its README lists them.
 
 ## Repository
 
@@ -53,7 +65,8 @@ Widths and areas are the LEF sizes that `make` writes. The flip-flops of the pla
 | `cells/` | hand-written schematics, one per cell |
 | `lef/` | committed LEF of every cell and of the site |
 | `verilog/` | committed Verilog models |
-| `benches/studies/` | schematic studies of the flip-flop master |
+| `benches/` | signoff bench decks and the scripts that read their tables |
+| `benches/studies/` | schematic studies of the flip-flop master and its sizing |
 | `signoff/` | sign-off configuration, locked limits and the `pending` list |
 | `doc/` | design notes in reStructuredText |
 | `tests/` | pytest tests, with `cases/` for inputs we write, `fixtures/` for files from elsewhere and `faults/` for planted faults |
