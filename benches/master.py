@@ -226,6 +226,7 @@ def measure_cell(cell, folder, vdd, vtn_sizes):
     where = "master_short.txt"
     short_clock = column(short, "v(clk_short)", where)
     short_floors = floors_of(short["time"], short_clock, column(short, f"v(xshort_{cell}.c)", where), vdd)
+    # A train that fails may never settle, and its misses then count from cycle 64 on.
     try:
         short_settled = settle_cycle(short_floors)
     except BenchError:

@@ -251,7 +251,7 @@ last cycle, and the 7th in ``s3_floor_ss.sp``, the first whose C moved by less t
        value, and ``slave_margin`` asks the settled low level to clear the slave's trip by
        0.10 V. Both would fail with a slave that trips at a fixed drop of M. The sense
        stage of gd8_dffr_1 decides on CLK_D, a fixed delay after the edge, so its
-       clock-to-Q hardly follows the swing, and it trips on a few tens of millivolts.
+       clock-to-Q hardly follows the swing, and it trips well inside the swing.
        Both rows are met on the schematic, and clearing C through a CLK_N device was not
        needed.
 

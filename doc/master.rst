@@ -21,7 +21,7 @@ swing, and the keeper P3 or P4 holds the other side up. No device on C or in the
 gated by an inverted clock.
 
 The slave resolves M against M_N once the master has had time to develop its swing.
-CLK_D, a copy of CLK that rises about 200 ps late at tt and falls at once, clocks a
+CLK_D, a copy of CLK that rises late through a long PMOS and falls at once, clocks a
 sense stage whose inputs are the NMOS XS7 (gate M) and XS8 (gate M_N). The stage
 pulls S_B low when M is the lower side and R_B low when M_N is, and the NAND latch
 turns that into Q and Q_N. When CLK falls, CLK_D falls with it, the sense stage
@@ -144,8 +144,8 @@ settled state at the least low phase.
 Slave choice
 ------------
 
-A static NAND slave cannot be set by the settled swing at all (design review, R1). Of
-the two candidates the plan names, we took the sense stage.
+A static NAND slave cannot be set by the settled swing at all (Design review of the gd8
+plan, finding R1). Of the two candidates that the plan names, we took the sense stage.
 
 A ratioed latch set by a PMOS gated by M needs its set device to overpower the latch's
 pull-down while its gate drive is only the swing. ``benches/studies/ratioed_*.sp``
@@ -157,8 +157,9 @@ at tt to trip at the margin, and 11 to 34 um just to match the pull-down at 0.40
 delay would also follow the swing almost exponentially, so the settled clock-to-Q could
 not stay within 5% of the first edge's.
 
-The sense stage compares M with M_N, so it trips on a few tens of millivolts, and its
-decision time is set by CLK_D rather than by the swing. It costs 17 devices
+The sense stage compares M with M_N, so it stores a one as soon as M is 90 mV below M_N
+at tt and 140 mV at ss, well inside the swing, and its decision time is set by CLK_D
+rather than by the swing. It costs 17 devices
 (XD1, XD2 and XS1 to XS13) and its CLK load is the input of XD1, 0.45 um of gate.
 ``benches/studies/clock_*.sp`` measures the whole CLK pin at 7.4 fF at tt and 7.1 fF at
 ss, against 3.7 fF and 3.6 fF for sg13g2_dfrbp_1, and P5 is most of it.
@@ -203,7 +204,7 @@ The low widths are the shortest that work in the settled state with margin enoug
 70% of them fails, and the high widths and the setup and hold times pass the capture
 copy. All come from ``benches/studies/sweep.py`` on the schematic.
 
-.. list-table:: Trials of ``sweep.py``, settled misses of 21 to 24 cycles for widths and of 40 for the window
+.. list-table:: Trials of ``sweep.py``; misses from the 20th cycle on for the widths, and after the first cycle of 40 for the window
    :header-rows: 1
    :widths: 20 50 30
 
@@ -250,9 +251,10 @@ taken over the 16 cycles from there.
 ``hold.sp`` stores a value on a first edge, waits 20 ns with CLK low and then clocks 32
 cycles at the least widths. In six copies D leaves the stored value at the hold time, in
 the middle of the high phase or 150 ps before its end, and comes back before the next
-setup time, Q must not move at all. In four more D is high and RESET_B is asserted for
-one and a half periods every fourth cycle, starting at 15%, 40%, 65% or 90% of the
-cycle. Q must be low at each release and stay low until the next rising edge.
+setup time. Q must not move at all. In four more D is high and RESET_B is asserted for
+one and a half periods every eighth cycle, starting at 15%, 40%, 65% or 90% of the
+cycle. Q must be low at each release and stay low until the next rising edge, and the
+bench counts the rising edges that Q then takes to store D again.
 
 Results on the schematic
 ------------------------
