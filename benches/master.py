@@ -17,6 +17,7 @@ SETTLE_VOLTS = 1e-3
 SETTLE_CYCLES = 64
 WINDOW = 16
 THRESHOLD_AMPS = 100e-9
+REPORTED_CYCLES = (0, 1, 2, 3, 4, 6, 8, 12, 16, 24, 32, 48, 64)
 
 
 class BenchError(Exception):
@@ -206,6 +207,12 @@ def measure_cell(cell, folder, vdd, vtn_sizes):
             if moment is not None:
                 delays[bit].append(moment - edge)
     swing = least(swings)
+    history = []
+    for index in REPORTED_CYCLES:
+        if index < len(cycles):
+            edge, bit, _ = cycles[index]
+            end = next(moment for moment in falling if moment > edge)
+            history.append((index, floors[index], vdd - value_at(time, node_m if bit else node_m_n, end)))
 
     # DC start
     table = read_table(folder / "master_dc.txt")
@@ -310,7 +317,7 @@ def measure_cell(cell, folder, vdd, vtn_sizes):
         figures["clk_to_q_fall_ps"] = greatest(delays[False]) * 1e12
         figures["clk_to_q_dc_rise_ps"] = from_dc[True] * 1e12
         figures["clk_to_q_dc_fall_ps"] = from_dc[False] * 1e12
-    return figures, notes
+    return figures, notes, history
 
 
 # the bench
@@ -366,8 +373,9 @@ def main():
     deck = Path(__file__).with_suffix(".sp").read_text()
     per_cell = {}
     for cell in cells_in(folder):
-        per_cell[cell], notes = measure_cell(cell, folder, vdd, replica_sizes(deck, cell))
+        per_cell[cell], notes, history = measure_cell(cell, folder, vdd, replica_sizes(deck, cell))
         print(f"{cell}: " + ", ".join(f"{name} {value:.4g}" for name, value in per_cell[cell].items()))
+        print(f"{cell}: cycle, floor and swing in V: " + "; ".join(f"{index} {floor:.3f} {swing:.3f}" for index, floor, swing in history))
         for note in notes:
             print(f"{cell}: {note}, so its clock-to-Q spread is not measured")
     for name, value in combine(per_cell).items():

@@ -139,7 +139,74 @@ are drawn at L = 0.3 um for their lower threshold.
 The high phase is the master bench's, 0.8 ns at tt and 1.2 ns at ss, and D alternates.
 A longer low phase lowers the floor by 60 to 80 mV per decade of time, so the first
 evaluation after a long wait is always the strongest. The master is sized for the
-settled state at the least low phase.
+settled state at the least low phase. Taking the threshold at zero body bias, the window
+between the settled floor and VDD less Vtn is 0.28 V at tt, 0.25 V at ss and 0.10 V at
+ss and -40 C, and the body effect of the pair narrows it further.
+
+.. list-table:: Floor and swing against cycle count at the least low width, from a DC start; ``signoff sim signoff/gd8.toml master --schematic``, post logs
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - cycle
+     - floor, tt
+     - swing, tt
+     - floor, ss
+     - swing, ss
+     - floor, ss -40 C
+     - swing, ss -40 C
+   * - 0
+     - 0.275 V
+     - 0.813 V
+     - 0.183 V
+     - 0.784 V
+     - 0.317 V
+     - 0.674 V
+   * - 1
+     - 0.361 V
+     - 0.748 V
+     - 0.271 V
+     - 0.716 V
+     - 0.383 V
+     - 0.623 V
+   * - 2
+     - 0.427 V
+     - 0.694 V
+     - 0.339 V
+     - 0.659 V
+     - 0.431 V
+     - 0.585 V
+   * - 4
+     - 0.530 V
+     - 0.608 V
+     - 0.448 V
+     - 0.568 V
+     - 0.503 V
+     - 0.335 V
+   * - 8
+     - 0.609 V
+     - 0.525 V
+     - 0.533 V
+     - 0.483 V
+     - 0.545 V
+     - 0.209 V
+   * - 16
+     - 0.619 V
+     - 0.510 V
+     - 0.542 V
+     - 0.468 V
+     - 0.553 V
+     - 0.205 V
+   * - 64
+     - 0.619 V
+     - 0.510 V
+     - 0.542 V
+     - 0.468 V
+     - 0.554 V
+     - 0.205 V
+
+The first edge from DC swings 0.81 V at tt and the settled state 0.51 V, and the floor
+settles on cycle 12 at every corner. A bench that judged only the first edges would see
+a swing 60% larger than the settled one.
 
 Slave choice
 ------------
