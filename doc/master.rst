@@ -446,13 +446,13 @@ Results on the schematic
 
 Every binding row but ``c1_sizing`` is met on the schematic at tt and ss. The stretch
 corner is missed, as the plan expects of the slow cold corner: at -40 C the sense inputs'
-threshold rises to 0.43 V, the master swings only 0.20 V and the cell stores nothing in
-the settled state.
+threshold rises to 0.43 V, the master swings only 0.20 V and the settled train misses
+every cycle that should store a one.
 
 The trip level is where the sense stage still stores a one with M forced below M_N. It
-sits 90 mV below VDD at tt and 140 mV at ss rather than a few millivolts, because the
-decision happens within a fixed time of CLK_D and the designed 0.01 um offset must be
-overcome in that time. The high side droops by up to a quarter of a volt when the sense
+sits 90 mV below VDD at tt and 140 mV at ss rather than a few millivolts. We take it
+that the decision happens within a fixed time of CLK_D and the designed 0.01 um offset
+must be overcome in that time, but we have not simulated that apart. The high side droops by up to a quarter of a volt when the sense
 stage fires and couples into M and M_N through XS7 and XS8, and the keepers bring it
 back during the rest of the high phase.
 
@@ -462,7 +462,7 @@ not by the swing, so the settled and DC-start delays differ by under 3%.
 
 Eq. (1) is the second calculation of the swing. With the measured C1, CL and floor it
 predicts 0.561 V at tt and 0.512 V at ss, against 0.509 V and 0.467 V simulated, about
-10% high in both, which is what the tail's charge and the keepers take away. C1 by charge,
+10% high in both, which we put down to the tail's charge and the keepers. C1 by charge,
 50.3 fF at tt, is the second calculation's other side: the oxide capacitance of a 4 um
 by 1 um gate from the model card's oxide thickness, 2.24 nm, is 61.7 fF, and the charge
 figure is 19% lower, about what the inversion layer and the gate depletion add to the
@@ -486,8 +486,7 @@ falls to about 1.1 nA and 2.4 nA when RESET_B cuts N4, so most of it is subthres
 current through P5 and N4. With CLK high it is 0.4 to 1.8 nA at tt. The kit's cell
 draws 0.37 to 0.80 nA at tt and 2.1 to 3.1 nA at ss, so in the CLK-low states the ratio
 is 13 to 22 at tt and 3.8 to 5.3 at ss, above the 3 that the ``static_current_vs_kit``
-row allows on the extracted cells. That row waits for
-``benches/vs_kit.py``.
+row allows on the extracted cells. That row waits for ``benches/vs_kit.py``.
 
 Not met, and what was tried
 ---------------------------
