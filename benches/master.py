@@ -168,6 +168,15 @@ def train_cycles(time, clock, data, output, vdd):
             for edge, following in zip(rising, rising[1:])]
 
 
+def sides_at_fall(time, falling, edge, bit, node_m, node_m_n):
+    """(low side, high side) of the master as CLK starts to fall after the edge; M is low when D was high."""
+    end = next((moment for moment in falling if moment > edge), None)
+    if end is None:
+        raise BenchError(f"the clock does not fall after the edge at {edge:.4g} s")
+    low, high = (node_m, node_m_n) if bit else (node_m_n, node_m)
+    return value_at(time, low, end), value_at(time, high, end)
+
+
 def floors_of(time, clock, node, vdd):
     return [value_at(time, node, edge) for edge in edges(time, clock, vdd, 0.1)]
 
@@ -194,12 +203,9 @@ def measure_cell(cell, folder, vdd, vtn_sizes):
     swings, droops, pulse_errors, delays = [], [], 0, {True: [], False: []}
     for index in window:
         edge, bit, stored = cycles[index]
-        end = next((moment for moment in falling if moment > edge), None)
-        if end is None:
-            raise BenchError(f"{cell}: the clock does not fall after the edge at {edge:.4g} s")
-        low, high = (node_m, node_m_n) if bit else (node_m_n, node_m)
-        swings.append(vdd - value_at(time, low, end))
-        droops.append(vdd - value_at(time, high, end))
+        low, high = sides_at_fall(time, falling, edge, bit, node_m, node_m_n)
+        swings.append(vdd - low)
+        droops.append(vdd - high)
         pulse_errors += stored != bit
         if index and bit != cycles[index - 1][1] and stored == bit and cycles[index - 1][2] != bit:
             following = cycles[index + 1][0] if index + 1 < len(cycles) else time[-1]
@@ -211,8 +217,7 @@ def measure_cell(cell, folder, vdd, vtn_sizes):
     for index in REPORTED_CYCLES:
         if index < len(cycles):
             edge, bit, _ = cycles[index]
-            end = next(moment for moment in falling if moment > edge)
-            history.append((index, floors[index], vdd - value_at(time, node_m if bit else node_m_n, end)))
+            history.append((index, floors[index], vdd - sides_at_fall(time, falling, edge, bit, node_m, node_m_n)[0]))
 
     # DC start
     table = read_table(folder / "master_dc.txt")

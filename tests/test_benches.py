@@ -142,6 +142,15 @@ def test_train_cycles_sample_q_before_the_next_edge():
     assert master.train_cycles(time, clock, data, output, 1.0) == [(0.5, True, True), (2.5, False, False)]
 
 
+def test_sides_at_fall_follow_the_stored_bit():
+    time = [0, 1, 2, 3]
+    node_m, node_m_n = [1.2, 1.0, 0.7, 0.7], [1.2, 1.2, 1.1, 1.1]
+    assert master.sides_at_fall(time, [2.0], 0.5, True, node_m, node_m_n) == (0.7, 1.1)
+    assert master.sides_at_fall(time, [2.0], 0.5, False, node_m, node_m_n) == (1.1, 0.7)
+    with pytest.raises(BenchError):
+        master.sides_at_fall(time, [0.2], 0.5, True, node_m, node_m_n)
+
+
 def test_deck_without_flip_flop_fails(tmp_path):
     write(tmp_path / "master_train.txt", [" time v(clk)", " 0 0", " 1 1"])
     with pytest.raises(BenchError, match="no flip-flop"):

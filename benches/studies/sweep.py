@@ -17,7 +17,7 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
-from master import crossings, floors_of, read_table, train_cycles, value_at  # noqa: E402
+from master import crossings, floors_of, read_table, sides_at_fall, train_cycles  # noqa: E402
 
 CORNERS = {"tt": ("mos_tt", 1.2, 25), "ss": ("mos_ss", 1.08, 125), "cold": ("mos_ss", 1.08, -40)}
 CYCLES = 40
@@ -60,10 +60,8 @@ def widths(corner, high, lows):
         clock = table[f"v(clk{index})"]
         cycles = train_cycles(time, clock, table[f"v(d{index})"], table[f"v(q{index})"], vdd)
         falling = crossings(time, clock, 0.9 * vdd, False)
-        swings = []
-        for edge, bit, _ in cycles[-10:]:
-            end = next(moment for moment in falling if moment > edge)
-            swings.append(vdd - value_at(time, table[f"v(x{index}.m)" if bit else f"v(x{index}.m_n)"], end))
+        swings = [vdd - sides_at_fall(time, falling, edge, bit, table[f"v(x{index}.m)"], table[f"v(x{index}.m_n)"])[0]
+                  for edge, bit, _ in cycles[-10:]]
         missed = sum(bit != stored for _, bit, stored in cycles[20:])
         floor = floors_of(time, clock, table[f"v(x{index}.c)"], vdd)[-1]
         print(f"{corner} high {high * 1e12:.0f} ps low {low * 1e12:.0f} ps: floor {floor:.3f} V, swing {min(swings):.3f} V, "
