@@ -11,9 +11,10 @@ VENV_STAMP := $(VENV)/.installed
 
 CELLS := gd8_inv_1 gd8_tap_1 gd8_fill_1 gd8_fill_2
 CELLS_STAMP := build/.cells
+JOBS ?= $(shell nproc)
 GENERATOR := $(shell find src/gd8 -name '*.py' 2>/dev/null) $(wildcard cells/*.spice)
 
-.PHONY: all views picture case tap-corners test clean kit
+.PHONY: all views picture case tap-corners bench-generator test clean kit
 .DELETE_ON_ERROR:
 
 all: kit $(CELLS_STAMP)
@@ -34,7 +35,7 @@ $(VENV_STAMP): pyproject.toml
 
 # Cells
 $(CELLS_STAMP): $(VENV_STAMP) $(GENERATOR) Makefile | kit
-	PYTHONPATH=src $(VENV_PYTHON) -m gd8.build --out build $(CELLS)
+	PYTHONPATH=src $(VENV_PYTHON) -m gd8.build --jobs $(JOBS) --out build $(CELLS)
 	touch $@
 
 # Committed views
@@ -52,6 +53,14 @@ case: $(CELLS_STAMP)
 	PYTHONPATH=src $(VENV_PYTHON) -m gd8.build --out build/cases --cells-dir tests/cases latch_keeper
 	signoff run tests/cases/latch_keeper.toml --only drc,lvs,lef,abutment
 
+# Generator benchmark
+# Builds the library's logic cells, the cases and the fixtures, each alone on one core,
+# and writes reports/generator.csv. BENCH_JOBS builds run at once, each on its own core.
+BENCH_JOBS ?= 1
+
+bench-generator: $(VENV_STAMP) | kit
+	PYTHONPATH=src $(VENV_PYTHON) -m gd8.benchmark --jobs $(BENCH_JOBS) --out reports/generator.csv
+
 # Abutment case
 # Three small generator cases widen the library until the abutment sample lays taps of
 # two rows corner to corner across their VDD rail. It is short enough for the tests to
@@ -60,7 +69,7 @@ TAP_CORNER_CELLS := inv_2 inv_4 buf_4
 TAP_CORNER_STAMP := build/cases/.tap_corners
 
 $(TAP_CORNER_STAMP): $(VENV_STAMP) $(GENERATOR) $(TAP_CORNER_CELLS:%=tests/cases/%.spice) Makefile | kit
-	PYTHONPATH=src $(VENV_PYTHON) -m gd8.build --out build/cases --cells-dir tests/cases $(TAP_CORNER_CELLS)
+	PYTHONPATH=src $(VENV_PYTHON) -m gd8.build --jobs $(JOBS) --out build/cases --cells-dir tests/cases $(TAP_CORNER_CELLS)
 	touch $@
 
 tap-corners: $(CELLS_STAMP) $(TAP_CORNER_STAMP)

@@ -14,8 +14,10 @@ MACRO gd8_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.16 1.18 0.32 2.18 ;
-        RECT 0.32 1.6 0.85 1.76 ;
+        RECT 0.095 1.155 0.385 1.365 ;
+        RECT 0.385 1.18 0.715 1.34 ;
+        RECT 0.16 1.365 0.32 1.575 ;
+        RECT 0.095 1.575 0.385 1.785 ;
     END
   END A
   PIN Y
@@ -24,12 +26,11 @@ MACRO gd8_inv_1
     PORT
       LAYER Metal1 ;
         RECT 0.845 0.34 1.105 0.5 ;
-        RECT 0.895 0.5 1.055 1.18 ;
-        RECT 1.055 0.76 1.28 0.92 ;
-        RECT 0.895 1.18 1.28 1.34 ;
-        RECT 1.12 1.34 1.28 2.02 ;
-        RECT 0.895 2.02 1.055 2.86 ;
-        RECT 1.055 2.02 1.28 2.18 ;
+        RECT 0.895 0.5 1.055 2.86 ;
+        RECT 1.055 0.735 1.345 0.945 ;
+        RECT 1.055 1.155 1.345 1.365 ;
+        RECT 1.055 1.575 1.345 1.785 ;
+        RECT 1.055 1.995 1.345 2.205 ;
         RECT 0.845 2.86 1.105 3.02 ;
     END
   END Y

@@ -1,7 +1,9 @@
 """Builds cells from their schematics: GDS in build/gds, LEF in build/lef, a log each in build/log."""
 
 import argparse
+import os
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from gd8 import devices, draw, lef, netlist, place, route, tech as techmod, template as templatemod
@@ -12,10 +14,14 @@ ROW_CELLS = {
     "gd8_fill_2": ("fill", "CORE SPACER"),
 }
 FILL_SITES = {"gd8_fill_1": 1, "gd8_fill_2": 2}
-PLACE_WORK = 20.0
-ROUTE_WORK = 10.0
-SPREAD_STEPS = 3
+PLACE_WORK = 10.0
+SPREAD_STEPS = 4
 SEED = 1
+
+# Solver work, in CP-SAT's deterministic units, that one cell may spend on placement and
+# routing together. CI builds each cell on one core of two, so the budgets of the cells
+# built there must add up to less than the build stage can hold.
+WORK_BUDGET = 120.0
 
 
 class BuildError(Exception):
@@ -36,7 +42,7 @@ def directions(cell):
     return result
 
 
-def build_cell(name, out, tech, template, cells_dir="cells", route_work=ROUTE_WORK):
+def build_cell(name, out, tech, template, cells_dir="cells", budget=WORK_BUDGET):
     out = Path(out)
     for folder in ("gds", "lef", "log"):
         (out / folder).mkdir(parents=True, exist_ok=True)
@@ -45,9 +51,15 @@ def build_cell(name, out, tech, template, cells_dir="cells", route_work=ROUTE_WO
     for stale in (gds_path, lef_path):
         stale.unlink(missing_ok=True)
     log_lines = []
+    spent = 0.0
 
     def log(text):
         log_lines.append(text)
+
+    def left(stage):
+        if spent >= budget:
+            raise BuildError(f"{name}: work {spent:.2f} is past the budget of {budget:g} units before {stage}")
+        return budget - spent
 
     try:
         cell = netlist.read(Path(cells_dir) / f"{name}.spice", name)
@@ -62,21 +74,32 @@ def build_cell(name, out, tech, template, cells_dir="cells", route_work=ROUTE_WO
             if not cell.devices:
                 raise BuildError(f"{name}: a logic cell needs devices")
             columns = netlist.columns(cell, template)
-            placement = place.place(columns, cell.ports, tech, template, work_limit=PLACE_WORK, seed=SEED, log=log)
+            placement = place.place(columns, cell.ports, tech, template, work_limit=min(PLACE_WORK, left("placement")),
+                                    seed=SEED, log=log)
+            spent += placement.work
             log(f"place: {len(columns)} columns, width {placement.width * techmod.UNIT_NM / 1000:.2f} um, {placement.status}")
             # spread the columns one Metal2 pitch at a time while the routing finds no layout
+            # Where routing finds nothing, the gaps around its faults open one Metal2 pitch at
+            # a time, or all gaps where it cannot say where the faults are.
+            wider = placement
             for attempt in range(SPREAD_STEPS + 1):
-                wider = place.spread(placement, attempt * template.m2_pitch, template)
                 geometry = devices.build(wider, tech, template)
                 try:
                     routing = route.route(
-                        geometry, tech, template, cell.ports, work_limit=route_work, seed=SEED, log=log
+                        geometry, tech, template, cell.ports, work_limit=left("routing"), seed=SEED, log=log
                     )
+                    spent += routing.work
                     break
                 except route.RoutingError as error:
+                    spent += error.work
                     if attempt == SPREAD_STEPS:
                         raise
-                    log(f"route: {error}; spreading the columns by {attempt + 1} Metal2 pitches")
+                    opened = place.spread(wider, template.m2_pitch, template, error.spans)
+                    if opened.width == wider.width and error.spans is not None:
+                        opened = place.spread(wider, template.m2_pitch, template)
+                    wider = opened
+                    where = "around the faults" if error.spans else "everywhere"
+                    log(f"route: {error}; opening the columns by a Metal2 pitch {where}")
             if attempt:
                 log(f"place: spread to {wider.width * techmod.UNIT_NM / 1000:.2f} um")
             log(
@@ -86,29 +109,65 @@ def build_cell(name, out, tech, template, cells_dir="cells", route_work=ROUTE_WO
             draw.logic_cell(name, tech, template, geometry, routing, cell.ports, gds_path)
         text = lef.macro(gds_path, name, cell.ports, directions(cell), tech, template, cell_class)
         lef.write(lef_path, text)
+        log(f"build: {name}, work {spent:.2f} of {budget:g} units")
+    except BaseException:
+        for stale in (gds_path, lef_path):
+            stale.unlink(missing_ok=True)
+        raise
     finally:
         (out / "log" / f"{name}.log").write_text("\n".join(log_lines) + "\n")
-    return log_lines
+    return log_lines, spent
+
+
+def build_one(name, out, cells_dir):
+    """One cell in a worker process, with its own kit and template."""
+    tech = techmod.load()
+    template = templatemod.build(tech)
+    try:
+        lines, spent = build_cell(name, out, tech, template, cells_dir)
+    except ERRORS as error:
+        return name, None, 0.0, str(error)
+    return name, lines, spent, None
+
+
+ERRORS = (techmod.TechError, netlist.NetlistError, place.PlacementError, route.RoutingError, lef.LefError, BuildError)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gd8.build")
     parser.add_argument("--out", default="build")
     parser.add_argument("--cells-dir", default="cells")
+    parser.add_argument("--jobs", type=int, default=1, help="cells built at once, one worker each")
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
     try:
         tech = techmod.load()
         template = templatemod.build(tech)
         lef.write(Path(args.out) / "lef" / "gd8_site.lef", lef.site(template))
-        for name in args.cells:
-            for line in build_cell(name, args.out, tech, template, args.cells_dir):
-                print(line)
-    except (techmod.TechError, netlist.NetlistError, place.PlacementError, route.RoutingError,
-            lef.LefError, BuildError) as error:
-        print(f"gd8.build: {error}; the cell's log is in {args.out}/log", file=sys.stderr)
+    except (techmod.TechError, lef.LefError) as error:
+        print(f"gd8.build: {error}", file=sys.stderr)
         return 1
-    return 0
+
+    # cells in parallel, reported in the order given
+    jobs = max(1, min(args.jobs, len(args.cells)))
+    if jobs == 1:
+        results = [build_one(name, args.out, args.cells_dir) for name in args.cells]
+    else:
+        with ProcessPoolExecutor(max_workers=jobs) as pool:
+            results = list(pool.map(build_one, args.cells, [args.out] * len(args.cells),
+                                    [args.cells_dir] * len(args.cells)))
+    failed = 0
+    total = 0.0
+    for name, lines, spent, error in results:
+        if error is not None:
+            failed += 1
+            print(f"gd8.build: {error}; the cell's log is in {args.out}/log", file=sys.stderr)
+            continue
+        total += spent
+        for line in lines:
+            print(line)
+    print(f"build: {len(results) - failed} of {len(results)} cells, summed work {total:.2f} units")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -308,11 +308,12 @@ def centre(placement, template):
     return placement
 
 
-def spread(placement, extra, template):
+def spread(placement, extra, template, where=None):
     """A copy with extra room at every gap that no bare shared diffusion bridges.
 
     Where routing fails at the least width, the columns move apart at the diffusion
     breaks and contacted junctions, which opens columns for Metal1 and Metal2 between them.
+    Given spans of x, only the gaps inside them open.
     """
     columns = [PlacedColumn(column=p.column, x=p.x, flip=dict(p.flip)) for p in placement.columns]
     moved = 0
@@ -322,7 +323,8 @@ def spread(placement, extra, template):
             and left.right(kind) == right.left(kind) and not placement.contacted.get(left.right(kind), True)
             for kind in KINDS
         )
-        if not bare:
+        middle = (left.x + right.x) // 2
+        if not bare and (where is None or any(low <= middle <= high for low, high in where)):
             moved += extra
         right.x += moved
     result = Placement(
