@@ -257,3 +257,46 @@ last cycle, and the 7th in ``s3_floor_ss.sp``, the first whose C moved by less t
 
 S1 and S2 are now held by benches, and their rows stand on ``signoff/pending`` only for
 the layout of gd8_dffr_1.
+
+Generator review
+----------------
+
+A third review read the plan's section "Generator capacity for flip-flops" against the
+kit's rule values. The route selection and parallel builds answer G1 and G4 below, and
+``doc/generator.rst`` describes them. G2 and G3, on the width bound and split columns,
+come with the routing room that the generator gains next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - Choosing among candidate routes drops pin access. In gd8_inv_1 the cheapest
+       candidates that do not clash run Y straight up its contact column and move A's gate
+       contact left, so that neither pin crosses a Metal2 track.
+     - high
+     - A plain Metal1 wire holds no Via1 with the kit's enclosures, so the grid has a Via1
+       landing on every Metal2 track on tracks 2 to 6. Every candidate of a pin net carries
+       spurs to landings, negotiation takes them with the route, and the selection and the
+       windows both require two access points per pin, where an access point counts only
+       with a Metal2 stripe clear of the other nets' picks. After routing, ``access.py``
+       counts them again on the drawn shapes and fails the build under two.
+     - ``tests/test_selection.py`` counts at least two access points on both pins of
+       gd8_inv_1 from its LEF and GDS, and ``tests/test_access.py`` holds the definition
+       at each rule. The ``pin_access`` row waits for the access bench and stands on
+       ``signoff/pending`` as ``gd8:spec:pin_access``.
+   * - G4
+     - The build stage cannot hold six flip-flops when a 13-device latch takes minutes to
+       route and cells build one after another.
+     - medium
+     - Cells build in parallel, one process each, and each cell has a budget of 120 units
+       of solver work. The build prints the summed work of all cells, and a cell past its
+       budget fails by name.
+     - ``tests/test_selection.py`` builds two cells in parallel and reads the summed work,
+       and builds inv_2 past a small budget. The benchmark in ``doc/generator.rst`` gives
+       each case's work and time, and ``.ci/run`` prints the build stage's time.

@@ -24,14 +24,28 @@ builds one cell, and ``make`` builds the library.
      - orders the columns and orients each finger
    * - ``devices.py``
      - diffusion, gate lines and contact strips of a placement
+   * - ``grid.py``
+     - the routing grid: every element a net may take, with its shapes, and the pairs of
+       elements that touch or sit under a spacing rule
+   * - ``candidates.py``
+     - negotiated shortest paths, candidate routes for each net, mended within the net,
+       with access spurs on pin nets
+   * - ``selection.py``
+     - CP-SAT picks one candidate per net
+   * - ``repair.py``
+     - CP-SAT routes again on the grid inside a window where the selection fails
    * - ``route.py``
-     - routes every net inside the cell
+     - runs the three routing steps and checks every pin's access points
+   * - ``access.py``
+     - reachable Metal2 access points of a pin
    * - ``draw.py``
      - writes the GDS, with pin shapes and labels on Metal1
    * - ``lef.py``
      - writes the LEF abstract and the site
    * - ``picture.py``
      - draws a PNG of a cell in the kit's layer colours
+   * - ``benchmark.py``
+     - builds every case alone on one core and writes ``reports/generator.csv``
 
 Placement
 ---------
@@ -46,8 +60,10 @@ width and minimises the summed horizontal span of every net. The cell is then ro
 up to whole sites and centred.
 
 Placement does not look ahead to routing. When the routing finds no layout, the build
-spreads the columns apart by one Metal2 pitch at every junction that no bare shared
-diffusion holds together, and routes again, up to three pitches.
+opens the columns by one Metal2 pitch at each junction inside the spans where the
+routing's faults were, and routes again, up to four times. A junction that a bare shared
+diffusion holds together never opens. Where the routing cannot say where its faults
+are, or no junction lies in them, every junction opens.
 
 Routing
 -------
@@ -56,8 +72,37 @@ The router works on a grid of elements. Metal1 nodes sit on the seven tracks at 
 contact column, every gate contact position and every Metal2 track. Metal1 edges join
 neighbouring nodes along a track, and up contact columns and Metal2 tracks, down to VSS
 and up to VDD. Via1 and Metal2 edges sit on the Metal2 tracks, and each gate has a
-choice of poly contacts. Each element carries the shapes it would draw. The contact
-strips, rails and gate lines are fixed to their nets.
+choice of poly contacts. On tracks 2 to 6, every Metal2 track carries a Via1 landing, the
+Metal1 that a Via1 needs with the kit's enclosures, which pin nets take as access spurs.
+Beside a landing, a track edge as tall as the landing fills the notch that a plain wire
+would leave against a contact column of its own net. Each element carries the shapes it
+would draw. The contact strips, rails and gate lines are fixed to their nets.
+
+A cell is routed in three steps.
+
+1. **Candidates.** Negotiated shortest paths route every net in turn. An element that
+   another net uses, or that sits under a spacing rule from one, may still be taken at a
+   price, which rises with each pass for every element still in dispute, for up to 40
+   passes. A pin net adds spurs to two Via1 landings whose Metal2 stripe the other nets
+   leave clear. Each route is mended within its net, where a filler closes a gap under a
+   spacing rule and a growing edge brings an island up to its minimum area, and a route
+   that cannot be mended raises the price of its own elements around the fault. The
+   last six distinct routes of each net, its route around the others' final routes, and
+   for a pin net every pair of its five cheapest spurs, are its candidates.
+2. **Selection.** CP-SAT picks one candidate per net. Two candidates of different nets
+   that touch or sit under a spacing rule are never both picked, and each such pair is
+   tagged with the rule it breaks. An access point of a pin counts where its candidate is
+   picked and one of its Metal2 stripes is clear of every picked candidate of another
+   net, and every pin needs two. The objective is the candidates' cost, less a reward of
+   120 for each access point of a pin up to four.
+3. **Windows.** Where the selection has no answer, a relaxed selection prices clashes and
+   missing access instead of forbidding them, and its faults mark spans of x. CP-SAT then
+   routes on the grid's elements inside those spans with everything else held, first
+   freeing only the nets at fault, then those nets over the whole cell, then every net
+   in wider spans, and last the whole cell. The window model is the element model that
+   routed whole cells before: an integer flow joins each net's terminals, and minimum
+   area and spacing faults inside a net come back as cuts for further rounds. It also
+   holds the two access points of every pin, by the same definition.
 
 Every constraint is tagged with the kit rule it encodes, so that a test can remove
 exactly one.
@@ -74,131 +119,40 @@ exactly one.
      - two elements closer than the rule carry the same net, and then an element that
        fills the gap must be used too; where none could, they are never used together
    * - ``M1.d``, ``M2.d``
-     - a piece of metal under the minimum area grows, added as a cut after a solve
-   * - spacing tags again
-     - a spacing or notch fault inside one net found in a solution, added as a cut
+     - a piece of metal under the minimum area grows, mended in a candidate or added as a
+       cut after a window's solve; a used gate contact needs a Metal1 wire at its node
+   * - ``access``
+     - every pin keeps at least two reachable access points
 
-An integer flow joins each net's terminals. A pin net also sends a unit of flow to every
-node it uses, so that the pin stays in one piece. The objective is the wire length, with
-Metal2 at three times its length and each Via1 at 0.75 um, less a reward for each Metal2
-track that a pin's Metal1 crosses on tracks 2 to 6, up to four per pin. Gate contacts
-moved sideways cost a little more than centred ones.
+The costs are the wire length, Metal2 at three times its length, each Via1 at 0.75 um,
+each landing at 0.10 um, and a little more for a gate contact moved sideways. After the
+routing, ``route.py`` counts every pin's access points on the shapes as drawn with
+``access.py`` and fails the build when one has fewer than two.
 
-The solver starts from a routing found by negotiated shortest paths. Each net is routed
-one after the other, and elements that clash with another net may be taken at a price.
-The price rises with each pass for every element still in dispute, until no two nets
-clash. After each solve, pieces of a net that reach none of its terminals are dropped.
-The minimum-area rules and the spacing inside one net are then checked on the merged
-shapes, and each fault comes back as a cut for another round, at most 30 rounds.
+Access points
+-------------
 
-Determinism
------------
+An access point lies on a Metal2 track and a Metal1 track. It is reachable when a Via1,
+with its Metal1 enclosure (V1.c on two sides and V1.c1 on the other two, in either
+orientation), lies inside the pin's Metal1 and keeps V1.b from every other Via1, and a
+Metal2 stripe along the track keeps M2.b from all other Metal2 of the cell. The stripe is
+as wide as M2.a, long enough for M2.d, stays inside the row, and covers the Via1 with the
+technology LEF's Metal2 enclosure and a Via2 with V2.c and V2.c1 on a Metal3 track, at
+the same height or one track above or below. A plain 0.16 um Metal1 wire holds no Via1,
+so every pin reaches its access points through landings.
+
+Determinism and work
+--------------------
 
 Every solve runs on one worker with seed 1 and a limit on deterministic work, never on
-seconds. Placement has 20 units per stage. Routing has 10 units per round, doubled up to
-four times for a round that finds nothing. Two builds give byte-identical GDS and LEF
-(``tests/test_build.py``).
+seconds. A cell may spend 120 units on placement and routing together. Placement has 10
+units per stage, the selection 20, the relaxed selection 5 and each window 20, all within
+what is left of the cell's budget. A cell whose work passes its budget fails with a
+message that names it. Two builds give byte-identical GDS and LEF, also under two Python
+hash seeds (``tests/test_build.py``).
 
-A solve that ends without a proven optimum keeps its best layout and says "feasible, not
-proven optimal" in ``build/log/CELL.log``. A solve that finds no layout fails the build,
-which then leaves no GDS and no LEF behind.
+``make`` builds the cells in parallel, one process each and as many at once as the
+machine has cores, and prints the summed work of all cells. A solve that ends without a
+proven optimum keeps its best layout and says so in ``build/log/CELL.log``. A build that
+finds no layout fails, and leaves no GDS and no LEF behind.
 
-Results
--------
-
-The figures come from the build logs in ``build/log`` and ``build/cases/log``, written by
-``make`` and ``make case`` on the commit that adds this table. gd8_tap_1 and the fills
-are drawn from the template and need no solver. Placement took 0.00 units of work on
-gd8_inv_1 and 0.46 on latch_keeper.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 10 10 12 14 20 12
-
-   * - cell
-     - devices
-     - columns
-     - width
-     - placement
-     - routing
-     - routing work
-   * - gd8_inv_1
-     - 2
-     - 1
-     - 1.44 um
-     - optimal
-     - optimal, 1 round
-     - 1.48
-   * - latch_keeper
-     - 13
-     - 11
-     - 10.08 um
-     - optimal
-     - feasible, not proven optimal, 6 rounds
-     - 60.0
-   * - inv_2
-     - 2
-     - 2
-     - 1.92 um
-     - optimal
-     - optimal, 1 round
-     - 0.20
-   * - inv_4
-     - 2
-     - 4
-     - 2.88 um
-     - optimal
-     - optimal, 1 round
-     - 0.33
-   * - buf_4
-     - 4
-     - 5
-     - 3.36 um
-     - optimal
-     - optimal, 5 rounds
-     - 2.52
-
-``latch_keeper`` is ``tests/cases/latch_keeper.spice``: a clocked latch whose keeper uses
-0.30 um devices, with a 2/1 um NMOS capacitor folded into three fingers. ``make case``
-took 4 min 55 s here, most of it routing, and signoff's drc, lvs, lef and abutment checks
-passed on it. Two builds of it with different Python hash seeds gave byte-identical GDS
-and LEF.
-
-``inv_2``, ``inv_4`` and ``buf_4`` in ``tests/cases`` are the cells of the abutment
-case. The two inverters have twice and four times the drive of gd8_inv_1 in two and four
-fingers, and the buffer drives through a four-finger output stage. Their rows come from
-the logs of ``make tap-corners`` on the commit that adds them, where signoff's drc, lvs,
-lef and abutment checks passed on them with the library. ``gd8.build`` built the three
-in 29 s on one core here, on the same sources.
-
-Limits
-------
-
-A finger needs at least 0.30 um of diffusion, so that one contact fits, and the generator
-refuses narrower devices. ``tests/cases/gd8_cross_2.spice``, where two nets swap sides
-between the N and P rows, finds no layout at its least width of 1.92 um and routes once
-spread by three pitches, at 3.36 um. Its build took 74 s here, with ``gd8.build`` on
-the commit that adds the spread.
-
-Known misses
-------------
-
-These cases stay in ``tests/cases`` and fail today. CI does not build them.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 10 70
-
-   * - case
-     - devices
-     - result
-   * - ``dff_static.spice``
-     - 26
-     - A static master-slave flip-flop with clocked inverters. Placement gives 13 columns
-       and 10.56 um without a proven optimum. The routing is proven infeasible at that
-       width and at each of the three spreads, in 3 min 35 s with ``gd8.build`` on the
-       commit that adds the spread. The negotiated first routing ends with the clock nets
-       CLKB and CLKI contending for Metal1 track 3 across most of the cell: with Metal2
-       only vertical, every long horizontal run must share tracks 2 to 5 between the
-       diffusion bands. The flip-flops of the plan are about this size, so their layout
-       needs more routing room than this generator offers yet.

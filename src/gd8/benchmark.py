@@ -46,6 +46,7 @@ def read_log(text):
     width = None
     work = 0.0
     rounds = None
+    total = None
     for line in text.splitlines():
         found = re.match(r"place: \d+ columns, width ([\d.]+) um", line)
         if found:
@@ -60,9 +61,13 @@ def read_log(text):
         if found:
             rounds = int(found.group(1))
             work += float(found.group(2))
+        # the build's own total counts the work of failed attempts too
+        found = re.match(r"build: \S+, work ([\d.]+) of", line)
+        if found:
+            total = float(found.group(1))
     if width is None or rounds is None:
         return None
-    return width, work, rounds
+    return width, work if total is None else total, rounds
 
 
 def commit_name(root):

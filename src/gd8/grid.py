@@ -494,6 +494,17 @@ def prepare(geometry, tech, template, ports):
             allowed[index] = {n for n in nets if n in ports and n not in SUPPLIES}
         else:
             allowed[index] = {n for n in nets if high >= windows[n][0] and low <= windows[n][1]}
+    confine(allowed, relations, fixed_net)
+
+    index_of = {e.key: i for i, e in enumerate(elements)}
+    node_index = {key: i for key, i in index_of.items() if elements[i].kind == "node"}
+    return Problem(grid=grid, nets=nets, ports=list(ports), relations=relations, terminals=terminals,
+                   fixed_net=fixed_net, strip_nodes=strip_nodes, allowed=allowed, node_index=node_index, index_of=index_of,
+                   partners=partners_of(relations))
+
+
+def confine(allowed, relations, fixed_net):
+    """Beside a fixed shape, only its net, and not even that where no filler could join them."""
     for i, j, kind, bridges in relations:
         for a, b in ((i, j), (j, i)):
             if a in fixed_net and b in allowed:
@@ -501,12 +512,6 @@ def prepare(geometry, tech, template, ports):
                 allowed[b] &= {net}
                 if kind == "apart" and not bridges:
                     allowed[b].discard(net)
-
-    index_of = {e.key: i for i, e in enumerate(elements)}
-    node_index = {key: i for key, i in index_of.items() if elements[i].kind == "node"}
-    return Problem(grid=grid, nets=nets, ports=list(ports), relations=relations, terminals=terminals,
-                   fixed_net=fixed_net, strip_nodes=strip_nodes, allowed=allowed, node_index=node_index, index_of=index_of,
-                   partners=partners_of(relations))
 
 
 def partners_of(relations):

@@ -12,7 +12,7 @@ import klayout.db as kdb
 from ortools.sat.python import cp_model
 
 from gd8 import access
-from gd8.grid import AREA_RULES, SPACING_RULES, map_end, spacing_rule
+from gd8.grid import AREA_RULES, SPACING_RULES, confine, map_end, spacing_rule
 from gd8.netlist import SUPPLIES
 from gd8.tech import UNIT_NM
 from gd8.selection import ACCESS_CAP, ACCESS_REWARD, MIN_ACCESS
@@ -94,13 +94,7 @@ def window(problem, held, spans, work_limit, seed=1, log=print, hint=(), release
             allowed[index] = set(problem.allowed[index])
         elif released:
             allowed[index] = set(problem.allowed[index]) & set(released)
-    for i, j, kind, bridges in relations:
-        for a, b in ((i, j), (j, i)):
-            if a in fixed_net and b in allowed:
-                net = fixed_net[a]
-                allowed[b] &= {net}
-                if kind == "apart" and not bridges:
-                    allowed[b].discard(net)
+    confine(allowed, relations, fixed_net)
 
     net_number = {net: k + 1 for k, net in enumerate(nets)}
     incident = {}

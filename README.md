@@ -9,7 +9,7 @@ make
 make test
 ```
 
-`make` creates the Python environment in `build/venv` from `pyproject.toml` (again whenever that file changes) and then builds every cell from source. The generator writes the GDS to `build/gds/`, the LEF to `build/lef/` and one log per cell to `build/log/`. `make test` runs the pytest suite in `tests/`, then the abutment case below, then `signoff run signoff/gd8.toml`, and it fails when any of them fails.
+`make` creates the Python environment in `build/venv` from `pyproject.toml` (again whenever that file changes) and then builds every cell from source, one process per cell and as many at once as the machine has cores (`JOBS=N` sets another number). Each cell may spend 120 units of CP-SAT's deterministic work, and the build prints the summed work of all cells. The generator writes the GDS to `build/gds/`, the LEF to `build/lef/` and one log per cell to `build/log/`. `make test` runs the pytest suite in `tests/`, then the abutment case below, then `signoff run signoff/gd8.toml`, and it fails when any of them fails.
 
 The kit is found through `PDK_ROOT`, the folder that holds `ihp-sg13g2` (`/opt/pdk` when the variable is unset), and `make` and `make test` stop with a message when the kit is not there. OpenROAD-flow-scripts is found through `FLOW_HOME`.
 
@@ -17,7 +17,9 @@ The LEF in `lef/` is committed. After a change to the generator, `make views` co
 
 `make tap-corners` is the abutment case. It builds three small generator cases from `tests/cases/` (inv_2, inv_4 and buf_4) into `build/cases/` and runs signoff's drawn checks on `tests/cases/tap_corners.toml`, whose library is wide enough that the abutment sample lays taps of two rows corner to corner across their VDD rail. It is short enough for CI, so `make test` runs it.
 
-`make case` builds `tests/cases/latch_keeper.spice`, a 13-device latch with long-channel devices and an NMOS capacitor, and runs signoff's drawn checks on it. It takes minutes, so CI leaves it out, and `doc/generator.rst` gives its last result. `make picture` draws `doc/gd8_inv_1.png` again.
+`make case` builds `tests/cases/latch_keeper.spice`, a 13-device latch with long-channel devices and an NMOS capacitor, and runs signoff's drawn checks on it. CI leaves it out, and `doc/generator.rst` gives its last result. `make picture` draws `doc/gd8_inv_1.png` again.
+
+`make bench-generator` builds the library's logic cells, the cases in `tests/cases/` and the random gates in `tests/fixtures/`, each alone on one core, and writes `reports/generator.csv` with the width, work, rounds, wall time and result of each, and the commit. It takes about an hour on one core, and `BENCH_JOBS=N` runs N builds at once, each on a core of its own. The fixtures were copied unchanged from the plan's generator cases, and their README says how they were drawn.
 
 CI runs `.ci/run` from a fresh clone. It installs what is missing, then runs `make` and `make test`, and prints the time of each stage.
 
@@ -61,7 +63,7 @@ In a CI run on two cores, the spec check ran the two decks at their five corner 
 
 | folder | holds |
 |---|---|
-| `src/gd8/` | layout generator: kit rules, row template, schematic reader, placement, routing, GDS and LEF writers |
+| `src/gd8/` | layout generator: kit rules, row template, schematic reader, placement, routing, access points, GDS and LEF writers, and its benchmark |
 | `cells/` | hand-written schematics, one per cell |
 | `lef/` | committed LEF of every cell and of the site |
 | `verilog/` | committed Verilog models |
@@ -69,4 +71,5 @@ In a CI run on two cores, the spec check ran the two decks at their five corner 
 | `benches/studies/` | schematic studies of the flip-flop master and its sizing |
 | `signoff/` | sign-off configuration, locked limits and the `pending` list |
 | `doc/` | design notes in reStructuredText |
+| `reports/` | short committed reports, such as the generator benchmark |
 | `tests/` | pytest tests, with `cases/` for inputs we write, `fixtures/` for files from elsewhere and `faults/` for planted faults |
