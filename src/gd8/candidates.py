@@ -280,7 +280,7 @@ def negotiate(problem, tech, template, log):
         disputed = [index for net, (_, full) in routes.items() for index in full if router.clashes(index, net)]
         for net, box in faulty.items():
             for index in routes[net][1]:
-                if overlaps(problem.elements[index], box, problem.grid.spacing["Metal1"]):
+                if overlaps(problem.elements[index], box, problem.grid.spacing.get("Metal1", 0)):
                     own_history[(net, index)] = own_history.get((net, index), 0) + 40
         if not disputed and not faulty:
             settled = True
