@@ -156,3 +156,156 @@ machine has cores, and prints the summed work of all cells. A solve that ends wi
 proven optimum keeps its best layout and says so in ``build/log/CELL.log``. A build that
 finds no layout fails, and leaves no GDS and no LEF behind.
 
+Benchmark
+---------
+
+``make bench-generator`` builds every case alone on one core and writes
+``reports/generator.csv``. The figures below come from that file, written by
+``python -m gd8.benchmark --jobs 6`` on commit 8885f04, six builds at once, each pinned to
+a core of its own. The earlier figures come from the same benchmark run on commit
+8aab0a5, the generator before route selection, in the same way. Work is CP-SAT's
+deterministic work for placement and routing together, and for a failed build the row
+gives only its wall time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 16 16 19 19
+
+   * - cell
+     - devices
+     - width before
+     - width now
+     - work and time before
+     - work and time now
+   * - gd8_inv_1
+     - 2
+     - 1.44 um
+     - 1.44 um
+     - 1.5, 6.5 s
+     - 0.0, 1.5 s
+   * - inv_2
+     - 2
+     - 1.92 um
+     - 1.92 um
+     - 0.2, 2.6 s
+     - 2.5, 17.9 s
+   * - inv_4
+     - 2
+     - 2.88 um
+     - 2.88 um
+     - 0.3, 4.6 s
+     - 0.0, 2.7 s
+   * - buf_4
+     - 4
+     - 3.36 um
+     - 3.36 um
+     - 2.5, 19.2 s
+     - 27.1, 173 s
+   * - gd8_cross_2
+     - 4
+     - 3.36 um
+     - 3.36 um
+     - 30.0, 136 s
+     - 20.1, 89.1 s
+   * - latch_keeper
+     - 13
+     - 10.08 um
+     - 10.08 um
+     - 60.5, 445 s
+     - 0.5, 8.2 s
+   * - dff_static
+     - 26
+     - no layout, 407 s
+     - no layout, 817 s
+     -
+     -
+   * - four_stack_inverter
+     - 8
+     - no layout, 1062 s
+     - 7.68 um
+     -
+     - 80.3, 434 s
+   * - long_channel_oai
+     - 6
+     - no layout, 793 s
+     - 8.64 um
+     -
+     - 78.3, 432 s
+   * - long_channel_stack
+     - 8
+     - no layout, 1048 s
+     - no layout, 622 s
+     -
+     -
+   * - oai_buffered
+     - 12
+     - no layout, 884 s
+     - no layout, 338 s
+     -
+     -
+   * - or3_stacked
+     - 16
+     - no layout, stopped
+     - no layout, 621 s
+     -
+     -
+   * - six_stack_nand
+     - 12
+     - no layout, stopped
+     - no layout, 689 s
+     -
+     -
+
+Every cell that laid out before lays out now at the same width, and latch_keeper does in
+8 s where it took 7 min. Two fixtures lay out for the first time. The two earlier rows
+marked stopped were cut short in our run, and the README of the fixtures gives 1196 s and
+968 s without a layout for them. inv_2, buf_4 and gd8_cross_2 are slower: negotiation
+leaves a clash in each, so they are routed in a window, and buf_4's window takes 27
+rounds of minimum-area cuts on its input. A profile of gd8_cross_2 put four to five seconds
+of wall time on each unit of work in these windows.
+
+Two builds each of latch_keeper, inv_2 and gd8_cross_2 with Python hash seeds 1 and 2
+gave byte-identical GDS and LEF. signoff's drc, lvs, lef and abutment checks pass on
+gd8_inv_1, inv_2, inv_4 and buf_4 in ``make tap-corners``, and on latch_keeper in
+``make case``.
+
+Known misses
+------------
+
+These cases stay in ``tests/cases`` and ``tests/fixtures`` and fail today. CI does not
+build them, and the benchmark lists them as ``no layout``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - case
+     - devices
+     - result
+   * - ``dff_static.spice``
+     - 26
+     - A static master-slave flip-flop with clocked inverters, 13 columns at 10.56 um.
+       Negotiation leaves 20 to 27 clashes, the windows around them find no routing, and
+       the cell's budget is spent after three widths.
+   * - ``long_channel_stack.spice``
+     - 8
+     - Folded stacks at L = 0.30 um. Negotiation leaves three or four clashes at each of
+       five widths, and no window around them finds a routing before the budget is spent.
+   * - ``oai_buffered.spice``
+     - 12
+     - After the columns open, negotiation finds no path at all for the internal net Y,
+       and the windows find none in their work.
+   * - ``six_stack_nand.spice``
+     - 12
+     - Six NMOS in series on two inputs. The gate contacts of A, B and the stack node s4
+       cannot be mended within their nets, and the windows spend the budget.
+   * - ``or3_stacked.spice``
+     - 16
+     - A three-high PMOS stack beside a four-high one. Negotiation finds no path at all for
+       the internal net Y at the first three widths, and at the last two the windows find
+       no routing around the two clashes left.
+
+Stacks of gates on one input at the least gate pitch leave no room for a contact on
+every gate, so these cells need poly routing between neighbouring gates of one net,
+which the generator does not have yet.
+
