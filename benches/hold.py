@@ -1,11 +1,11 @@
-"""Q disturbance in benches/hold.sp, read from the tables that the deck writes.
+"""Q disturbance and recovery in benches/hold.sp, read from the tables that the deck writes.
 
 In the D copies Q must keep the value stored on the first edge from the start of the train
 to the end. In the reset copies Q must be low at each release of RESET_B and stay low until
-the next rising edge. The figure is the largest distance of Q from its required level in
-those stretches, in percent of VDD, over every copy of every flip-flop. Beside it the bench
-reports how many rising edges Q takes to store D again after a release, which no row
-judges.
+the next rising edge. The disturbance is the largest distance of Q from its required level
+in those stretches, in percent of VDD, over every copy of every flip-flop. The recovery
+figure counts the releases after which the first rising edge at least the recovery time
+later does not store D.
 """
 
 import re
@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from master import BenchError, column, crossings, greatest, read_table, report, run_folder  # noqa: E402
+from master import BenchError, column, crossings, greatest, read_table, report, run_folder, value_at  # noqa: E402
 
 
 def excursion(time, output, start, end, level):
@@ -58,8 +58,26 @@ def edges_to_store(time, clock, reset_b, output, vdd):
     return counts
 
 
+def recovery_misses(time, clock, reset_b, output, vdd, recovery):
+    """(misses, releases judged): D is high, so Q must be high before the edge after the first edge at least recovery after a release."""
+    rising = crossings(time, clock, vdd / 2, True)
+    asserted = crossings(time, reset_b, vdd / 2, False)
+    misses = judged = 0
+    for release in crossings(time, reset_b, vdd / 2, True):
+        edge = next((moment for moment in rising if moment >= release + recovery), None)
+        following = next((moment for moment in rising if edge is not None and moment > edge), None)
+        stop = next((moment for moment in asserted if moment > release), time[-1])
+        if following is None or following > stop:
+            continue
+        judged += 1
+        misses += value_at(time, output, following - 10e-12) <= vdd / 2
+    if not judged:
+        raise BenchError("no release is followed by two edges before RESET_B is asserted again")
+    return misses, judged
+
+
 def measure(folder, vdd):
-    """{cell: largest excursion in volts}."""
+    """({cell: largest excursion in volts}, {cell: [edges to store]}, {cell: [recovery misses, releases judged]})."""
     table = read_table(folder / "hold_d.txt")
     time = table["time"]
     stretch = stored_stretches(time, column(table, "v(clk_train)", "hold_d.txt"), vdd)
@@ -72,7 +90,10 @@ def measure(folder, vdd):
                 found.setdefault(match[3], []).append(excursion(time, table[name], start, end, level))
     table = read_table(folder / "hold_reset.txt")
     time, clock = table["time"], column(table, "v(clk)", "hold_reset.txt")
-    edges = {}
+    recovery = column(table, "v(recovery)", "hold_reset.txt")[0]
+    if not 0 < recovery < 1e-8:
+        raise BenchError(f"the recovery time {recovery:.3g} s is not a time the deck can state")
+    edges, recoveries = {}, {}
     for name in table:
         match = re.fullmatch(r"v\(q_r(\d+)_(\w+)\)", name)
         if match:
@@ -80,20 +101,29 @@ def measure(folder, vdd):
             for start, end in release_stretches(time, clock, reset_b, vdd):
                 found.setdefault(match[2], []).append(excursion(time, table[name], start, end, 0.0))
             edges.setdefault(match[2], []).extend(edges_to_store(time, clock, reset_b, table[name], vdd))
+            misses, judged = recovery_misses(time, clock, reset_b, table[name], vdd, recovery)
+            total = recoveries.setdefault(match[2], [0, 0])
+            total[0] += misses
+            total[1] += judged
     if not found:
         raise BenchError("the tables name no flip-flop output")
-    return {cell: greatest(values) for cell, values in found.items()}, edges
+    if set(recoveries) != set(found):
+        raise BenchError("a flip-flop has D copies but no reset copies")
+    return {cell: greatest(values) for cell, values in found.items()}, edges, recoveries
 
 
 def main():
     folder, vdd = run_folder()
-    per_cell, edges = measure(folder, vdd)
+    per_cell, edges, recoveries = measure(folder, vdd)
     for cell, volts in per_cell.items():
         counts = [count for count in edges.get(cell, []) if count is not None]
         never = len(edges.get(cell, [])) - len(counts)
         stored = f"after at most {max(counts)} edges" if counts else "on no edge"
-        print(f"{cell}: largest excursion {volts * 1e3:.1f} mV; after a release Q stores D {stored}, and never after {never} releases")
+        misses, judged = recoveries[cell]
+        print(f"{cell}: largest excursion {volts * 1e3:.1f} mV; after a release Q stores D {stored}, and never after {never} releases; "
+              f"the first edge past the recovery time missed D after {misses} of {judged} releases")
     print(f"q_disturb_pct = {greatest(per_cell.values()) / vdd * 100:.6g}")
+    print(f"recovery_errors = {greatest(misses for misses, _ in recoveries.values())}")
 
 
 if __name__ == "__main__":

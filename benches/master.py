@@ -295,7 +295,10 @@ def measure_cell(cell, folder, vdd, vtn_sizes):
     if begin is None or finish is None or top <= floor:
         raise BenchError(f"{cell}: the C1 replica does not cover {floor:.3f} V to {top:.3f} V")
     c1 = abs(charge(table["time"], current, begin, finish)) / (top - floor)
-    c1_eq1 = amplitude / (vdd - amplitude - floor) * load
+    headroom = vdd - amplitude - floor
+    if headroom <= 0:
+        raise BenchError(f"{cell}: Eq. (1) has no answer, VDD less the target swing and the floor is {headroom:.3f} V")
+    c1_eq1 = amplitude / headroom * load
 
     figures = {
         "swing_V": swing,

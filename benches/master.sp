@@ -3,12 +3,12 @@ gd8 master stage in the settled state
 * of it, with D moved to its setup and hold times, and from a DC start. A forced copy
 * finds the slave's trip level, a forced ramp on M gives CL by charge, and replicas give
 * Vtn and C1. benches/master.py turns the data into the figures.
-* Each flip-flop names its master nodes M, M_N and C and its slave latch L and L_N.
+* Each flip-flop names its master nodes M, M_N and C, and its latch drives Q and Q_N.
 
 * stated timing, later taken from the Liberty
 * Corners are told apart by their supply: 1.2 V is tt and 1.08 V is ss, hot or cold.
-.param low_tt=210p low_ss=400p high_tt=0.8n high_ss=1.2n
-.param setup_tt=100p setup_ss=150p hold_tt=200p hold_ss=500p
+.param low_tt=350p low_ss=520p high_tt=1n high_ss=1.8n
+.param setup_tt=100p setup_ss=150p hold_tt=350p hold_ss=550p
 .param low={vdd > 1.14 ? low_tt : low_ss}
 .param high={vdd > 1.14 ? high_tt : high_ss}
 .param setup={vdd > 1.14 ? setup_tt : setup_ss}
@@ -20,10 +20,12 @@ gd8 master stage in the settled state
 .param short_low={0.7*low} short_period={short_low + high}
 .param stop={first + cycles*period + period}
 
-* forced levels, swing_target being the least swing of the master_swing row
-.param swing_target=0.4 trip_step=10m
-.param load_cycle=2
-.param load_start={first + load_cycle*period + high - 350p}
+* forced levels
+* The target swing is 0.40 V at ss. At tt it is the swing that C1 sized by Eq. (1) at ss
+* gives there, 0.42 V in benches/studies/eq1.py with C1 at 0.77 / 0.93 um.
+.param swing_target_tt=0.42 swing_target_ss=0.4 trip_step=10m
+.param swing_target={vdd > 1.14 ? swing_target_tt : swing_target_ss}
+.param load_edge={first + 2*period} load_start={load_edge + 1.5n}
 
 * replicas, drawn as the sense inputs and C1 of gd8_dffr_1
 .param vtn_drain=50m c1_ramp=20n
@@ -58,7 +60,7 @@ crise_gd8_dffr_1 q_rise_gd8_dffr_1 0 5f
 xfall_gd8_dffr_1 0 clk_dc high q_fall_gd8_dffr_1 qn_fall_gd8_dffr_1 vdd 0 gd8_dffr_1
 cfall_gd8_dffr_1 q_fall_gd8_dffr_1 0 5f
 * The operating point holds each latch in its starting state, and the transient lets go.
-.ic v(xrise_gd8_dffr_1.l)=0 v(xrise_gd8_dffr_1.l_n)=1 v(xfall_gd8_dffr_1.l)=1 v(xfall_gd8_dffr_1.l_n)=0
+.ic v(q_rise_gd8_dffr_1)=0 v(qn_rise_gd8_dffr_1)={vdd} v(q_fall_gd8_dffr_1)={vdd} v(qn_fall_gd8_dffr_1)=0
 
 * slave trip, M or M_N forced one step lower on every cycle
 * The staircase moves in the first 5% of each cycle, from the middle of the low phase,
@@ -74,9 +76,11 @@ xtripreset_gd8_dffr_1 0 clk high q_tripreset_gd8_dffr_1 qn_tripreset_gd8_dffr_1 
 ctripreset_gd8_dffr_1 q_tripreset_gd8_dffr_1 0 5f
 
 * CL by charge, with N1 off and M_N held high
+* CLK rises once and stays high, so that the sense stage has long settled when M moves.
+vclk_load clk_load 0 pwl(0 0 {load_edge - ramp/2} 0 {load_edge + ramp/2} {vdd})
 vload_gd8_dffr_1 xload_gd8_dffr_1.m 0 pwl(0 {vdd} {load_start} {vdd} {load_start + 200p} {vdd - swing_target} {load_start + 600p} {vdd - swing_target} {load_start + 700p} {vdd})
 vload_high_gd8_dffr_1 xload_gd8_dffr_1.m_n 0 {vdd}
-xload_gd8_dffr_1 0 clk high q_load_gd8_dffr_1 qn_load_gd8_dffr_1 vdd 0 gd8_dffr_1
+xload_gd8_dffr_1 0 clk_load high q_load_gd8_dffr_1 qn_load_gd8_dffr_1 vdd 0 gd8_dffr_1
 cload_gd8_dffr_1 q_load_gd8_dffr_1 0 5f
 
 .csparam stop={stop}
@@ -84,13 +88,13 @@ cload_gd8_dffr_1 q_load_gd8_dffr_1 0 5f
 * threshold replicas of the NMOS that M and M_N drive, gate ramped slowly
 vvtn_gate vtn_gate 0 pwl(0 0 {stop} 0.8)
 vvtn_m_gd8_dffr_1 vtn_m_gd8_dffr_1 0 {vtn_drain}
-xvtn_m_gd8_dffr_1 vtn_m_gd8_dffr_1 vtn_gate 0 0 sg13_lv_nmos w=0.31u l=0.3u ng=1
+xvtn_m_gd8_dffr_1 vtn_m_gd8_dffr_1 vtn_gate 0 0 sg13_lv_nmos w=0.5u l=0.3u ng=1
 vvtn_m_n_gd8_dffr_1 vtn_m_n_gd8_dffr_1 0 {vtn_drain}
-xvtn_m_n_gd8_dffr_1 vtn_m_n_gd8_dffr_1 vtn_gate 0 0 sg13_lv_nmos w=0.3u l=0.3u ng=1
+xvtn_m_n_gd8_dffr_1 vtn_m_n_gd8_dffr_1 vtn_gate 0 0 sg13_lv_nmos w=0.5u l=0.3u ng=1
 
 * C1 replica, its channel side ramped from VSS to VDD
 vc1_gd8_dffr_1 c1_gd8_dffr_1 0 pwl(0 0 {c1_ramp} {vdd})
-xc1_gd8_dffr_1 c1_gd8_dffr_1 vdd c1_gd8_dffr_1 0 sg13_lv_nmos w=4u l=1u ng=1
+xc1_gd8_dffr_1 c1_gd8_dffr_1 vdd c1_gd8_dffr_1 0 sg13_lv_nmos w=0.77u l=2.5u ng=1
 
 .control
 set wr_vecnames

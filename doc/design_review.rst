@@ -5,11 +5,12 @@ The first design review read the plan for faults in ordinary operation, at limit
 mode changes, and against the budgets. Each finding came with a failing case, the plan
 was changed to remove it, and no limit was eased.
 
-gd8_dffr_1 now exists as a schematic, and ``benches/master.sp`` and ``benches/hold.sp``
-hold it to the master rows. It has no layout yet, so every row stands on the pending list
-for the layout even where the schematic meets it. ``doc/master.rst`` gives the design and
-every figure below, and the runs are ``signoff run signoff/gd8.toml``, whose spec check
-runs the benches on the schematic, and the study decks in ``benches/studies``.
+gd8_dffr_1 exists as a schematic, and ``benches/master.sp``, ``benches/hold.sp`` and
+``benches/mismatch.sp`` hold it to the master rows. It has no layout yet, so every row
+stands on the pending list for the layout even where the schematic meets it.
+``doc/master.rst`` gives the design and every figure below, and the runs are ``signoff run
+signoff/gd8.toml``, whose spec check runs the benches on the schematic, and the study
+decks in ``benches/studies``.
 
 Findings
 --------
@@ -103,10 +104,11 @@ The plan is "gd8: an 8-track flip-flop library for IHP SG13G2", and the first re
      - medium
      - N4, an NMOS gated by RESET_B, sits in series under P5, so reset cuts P5 off instead
        of fighting it (Reset and set).
-     - N4 is in ``cells/gd8_dffr_1.spice``, and ``benches/studies/static_*.sp`` shows no
-       conducting path in any state. ``static_current_vs_kit`` in ``benches/vs_kit.py`` is
-       not written yet and stands as ``gd8:spec:static_current_vs_kit``; the study puts the
-       schematic's leakage above the row's ratio with CLK low.
+     - Reset now acts on the slave only and nothing pulls C up, so nothing fights P5 and
+       N4 is not drawn (Master and slave of gd8_dffr_1, section Reset).
+       ``benches/studies/static_*.sp`` finds no state above 2.3 times the kit's current.
+       ``static_current_vs_kit`` in ``benches/vs_kit.py`` is not written yet and stands as
+       ``gd8:spec:static_current_vs_kit``.
    * - R8
      - tapcell's ``-distance`` is half the tap pitch in inner rows, so a value of 36 put
        taps 72 um apart and broke LU.a and LU.b on the routed block.
@@ -300,3 +302,77 @@ come with the routing room that the generator gains next.
      - ``tests/test_selection.py`` builds two cells in parallel and reads the summed work,
        and builds inv_2 past a small budget. The benchmark in ``doc/generator.rst`` gives
        each case's work and time, and ``.ci/run`` prints the build stage's time.
+
+Review of the drawable flip-flop changes
+----------------------------------------
+
+A fourth review read the plan's new subsection "Drawable within the area row" and the
+changes to "Reset and set". gd8_dffr_1 was redesigned on its schematic against it, and
+``doc/master.rst`` gives the circuit and every figure named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - One-edge recovery fights the reset that keeps Q still. Holding C low in reset with
+       CLK high opens a path from VDD through a reset PMOS on M, the pair and N3, leaving C
+       alone lets it charge, and releasing with C low just after an edge lets the master
+       decide at once, so that Q rises before the next edge.
+     - high
+     - The reset leaves C at or below its floor at the release, allows no static path
+       through the pair with CLK high or low, and lets the slave make no decision after a
+       release with CLK high until CLK has fallen (Reset and set). Our reset acts on the
+       slave only. R_B is held low, and its precharge needs both RESET low and CLK low, so
+       it stays low from a release to the next falling edge.
+     - ``recovery`` in ``benches/hold.sp``, a row of the library's own, with one release
+       exactly the recovery time before an edge, and ``q_disturbance`` with three releases
+       while CLK is high. Both are met on the schematic at tt and ss.
+       ``benches/studies/static_*.sp`` covers every reset state with CLK high and low. The
+       release copies of ``benches/mismatch.sp`` hold it under mismatch.
+   * - D2
+     - The floor is lower at ss than at tt, and ss binds because VDD falls further. A C1
+       matched to the tt swing leaves Eq. (1) nearly singular, so the 20% row turns on a
+       few millivolts of floor.
+     - high
+     - C1 is sized by Eq. (1) at ss for 0.40 V, iterated with its own floor, and the tt
+       target is the swing that C1 then gives. If ss misses its swing, the circuit changes.
+     - ``benches/studies/eq1.py`` and its tests. The iteration converges in two rounds, and
+       ``benches/master.sp`` states the 0.42 V that this C1 gives at tt as the tt target.
+       With that C1 Q misses D at tt and the ss swing is under 0.40 V, so the drawn C1 is
+       larger and ``c1_sizing`` stands on the pending list with the numbers.
+   * - D3
+     - A mismatch run at the bisected setup and hold fails, because bisection leaves the
+       nominal cell at the edge where a sample's offset decides.
+     - high
+     - The mismatch bench captures with D at the stated setup and hold plus a guard that
+       it states, and the Liberty keeps the nominal values.
+     - ``benches/mismatch.sp`` with a guard of 150 ps, run by the ``mismatch`` row with
+       ``samples = 30`` at tt, and met on the schematic. Without the guard 4 of the 30
+       samples miss.
+   * - D4
+     - Thirty samples of the master and hold decks would cost more than the whole signoff
+       stage.
+     - medium
+     - The samples run a deck of their own with only the capture-window and release
+       copies, and their runs count in the signoff stage's budget.
+     - ``benches/mismatch.sp``. The 30 samples take about 8 CPU-minutes, and ``.ci/run``
+       prints the time of the tests stage that runs them.
+   * - D5
+     - Fresh random gates at each review would replace those that found no layout.
+     - medium
+     - Every random gate that finds no layout stays as a listed miss beside the fresh ones.
+     - The generator cases and the benchmark's listed misses, in the generator issues.
+   * - D6
+     - The pre-routing bound resized a schematic only past 32 sites, so one at 30 could never
+       meet the 28-site placement.
+     - low
+     - The bound or placement is held to 28 sites.
+     - The placement of gd8_dffr_1 is 41 sites, reported in ``doc/master.rst`` and standing
+       as ``gd8:spec:dffr_area``. The bound itself comes with the generator's routing room.
+

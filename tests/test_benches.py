@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import hold  # noqa: E402
 import master  # noqa: E402
+import mismatch  # noqa: E402
 from master import BenchError  # noqa: E402
 
 from gd8 import netlist  # noqa: E402
@@ -217,6 +218,21 @@ def test_reset_without_clock_fails():
         hold.release_stretches([0, 1, 2], [0, 0, 0], [0, 1, 1], 1.0)
 
 
+RECOVERY_TIME = [step * 1e-9 for step in range(12)]
+RECOVERY_CLOCK = [0, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0]
+RECOVERY_RESET_B = [0, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1]
+
+
+def reset_table(path, copies, name="hold"):
+    """A reset table in ns: RESET_B released at 0.5 ns, rising edges at 1.5, 3.5, 5.5 and 7.5 ns."""
+    names = " ".join(f"v(reset_15) v(q_r15_{cell})" for cell in copies)
+    rows = []
+    for step in range(10):
+        values = " ".join(f"{RECOVERY_RESET_B[step]} {copies[cell][step]}" for cell in copies)
+        rows.append(f" {RECOVERY_TIME[step]:.3e} 3e-10 {RECOVERY_CLOCK[step]} {values}")
+    return write(path, [f" time v(recovery) v(clk) {names}", *rows])
+
+
 @pytest.mark.parametrize("first, second", [(0.05, 0.2), (0.2, 0.05)])
 def test_hold_takes_the_worst_copy_in_both_orders(tmp_path, first, second):
     write(tmp_path / "hold_d.txt", [
@@ -226,21 +242,110 @@ def test_hold_takes_the_worst_copy_in_both_orders(tmp_path, first, second):
         f" 2 0 0 {1 - first} {second}",
         " 3 0 0 1 0",
     ])
-    write(tmp_path / "hold_reset.txt", [
-        " time v(clk) v(reset_15) v(q_r15_ff_a)",
-        " 0 0 0 0",
-        " 1 0 1 0",
-        " 2 1 1 0",
-        " 3 0 1 0",
-        " 4 1 1 1",
-        " 5 0 1 1",
-    ])
-    found, edges = hold.measure(tmp_path, 1.0)
+    reset_table(tmp_path / "hold_reset.txt", {"ff_a": [0, 0, 0, 1, 1, 1, 1, 1, 1, 1], "ff_b": [0, 0, 0, 0, 0, 1, 1, 1, 1, 1]})
+    found, edges, recoveries = hold.measure(tmp_path, 1.0)
     assert found["ff_a"] == pytest.approx(first)
     assert found["ff_b"] == pytest.approx(second)
     assert max(found.values()) == pytest.approx(max(first, second))
     assert not math.isnan(found["ff_a"])
-    assert edges == {"ff_a": [1]}
+    assert edges == {"ff_a": [1], "ff_b": [2]}
+    assert recoveries == {"ff_a": [0, 1], "ff_b": [1, 1]}
+
+
+def test_flip_flop_without_reset_copies_fails(tmp_path):
+    write(tmp_path / "hold_d.txt", [" time v(clk) v(clk_train) v(q_d1_hold_ff_a) v(q_d1_hold_ff_b)", " 0 0 0 1 1", " 1 1 1 1 1"])
+    reset_table(tmp_path / "hold_reset.txt", {"ff_a": [0, 0, 1, 1, 1, 1, 1, 1, 1, 1]})
+    with pytest.raises(BenchError, match="no reset copies"):
+        hold.measure(tmp_path, 1.0)
+
+
+# recovery
+
+
+def test_recovery_judges_the_first_edge_past_the_recovery_time():
+    # edges at 1.5, 3.5, 5.5 and 7.5 ns after a release at 0.5 ns
+    stored = [0, 0, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1]
+    assert hold.recovery_misses(RECOVERY_TIME, RECOVERY_CLOCK, RECOVERY_RESET_B, stored, 1.0, 0.3e-9) == (0, 1)
+
+
+@pytest.mark.parametrize("output, misses", [
+    ([0, 0, 0, 0, 1, 1, 1, 1, 1, 1, 1, 1], 0),
+    ([0, 0, 0, 0, 0, 0, 1, 1, 1, 1, 1, 1], 1),
+])
+def test_recovery_skips_an_edge_inside_the_recovery_time(output, misses):
+    # With a recovery time of 1.5 ns the edge at 1.5 ns is too early and the one at 3.5 ns is judged.
+    assert hold.recovery_misses(RECOVERY_TIME, RECOVERY_CLOCK, RECOVERY_RESET_B, output, 1.0, 1.5e-9) == (misses, 1)
+
+
+@pytest.mark.parametrize("output, misses", [
+    ([0, 0, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1], 0),
+    ([0, 0, 0, 0, 1, 1, 1, 1, 1, 1, 1, 1], 1),
+])
+def test_recovery_with_capturing_and_missing_edges_in_both_orders(output, misses):
+    assert hold.recovery_misses(RECOVERY_TIME, RECOVERY_CLOCK, RECOVERY_RESET_B, output, 1.0, 0.3e-9)[0] == misses
+
+
+def test_recovery_without_two_edges_after_a_release_fails():
+    with pytest.raises(BenchError, match="two edges"):
+        hold.recovery_misses(RECOVERY_TIME[:5], RECOVERY_CLOCK[:5], RECOVERY_RESET_B[:5], [0] * 5, 1.0, 1.5e-9)
+
+
+def test_recovery_time_out_of_range_fails(tmp_path):
+    write(tmp_path / "hold_d.txt", [" time v(clk) v(clk_train) v(q_d1_hold_ff_a)", " 0 0 0 1", " 1 1 1 1"])
+    table = reset_table(tmp_path / "hold_reset.txt", {"ff_a": [0, 0, 1, 1, 1, 1, 1, 1, 1, 1]})
+    table.write_text(table.read_text().replace(" 3e-10 ", " 0 "))
+    with pytest.raises(BenchError, match="recovery time"):
+        hold.measure(tmp_path, 1.0)
+
+
+# mismatch
+
+def capture_table(path, stored):
+    """Edges at 1, 3, 5, 7 and 9 ns with D 1 1 0 0 1 at the edges; Q as given, sampled just before each next edge."""
+    rows = []
+    for step in range(22):
+        moment = step * 0.5e-9
+        clock = 1 if step % 4 in (2, 3) else 0
+        bit = (1, 1, 0, 0, 1, 1)[min(step // 4, 5)]
+        rows.append(f" {moment:.3e} {clock} {bit} {stored[min(step // 4, len(stored) - 1)]}")
+    return write(path, [" time v(clk) v(d_capture) v(q_capture_ff)", *rows])
+
+
+def release_table(path, output):
+    return reset_table(path, {"ff": output})
+
+
+@pytest.mark.parametrize("stored, errors", [([0, 1, 1, 0, 0, 1], 0), ([0, 1, 1, 1, 0, 1], 1)])
+def test_mismatch_sample_counts_capture_misses(tmp_path, stored, errors):
+    capture_table(tmp_path / "mismatch_capture.txt", stored)
+    release_table(tmp_path / "mismatch_reset.txt", [0, 0, 1, 1, 1, 1, 1, 1, 1, 1])
+    found = mismatch.measure(tmp_path, 1.0)
+    assert found["ff"][0] == errors
+    assert found["ff"][2:] == (0, 0)
+
+
+@pytest.mark.parametrize("output, counts", [
+    ([0, 0.3, 1, 1, 1, 1, 1, 1, 1, 1], (1, 0)),
+    ([0, 0, 0, 0, 1, 1, 1, 1, 1, 1], (0, 1)),
+])
+def test_mismatch_sample_counts_release_faults(tmp_path, output, counts):
+    release_table(tmp_path / "mismatch_reset.txt", output)
+    assert mismatch.release_errors(mismatch.read_table(tmp_path / "mismatch_reset.txt"), "ff", 1.0) == counts
+
+
+def test_mismatch_sample_without_release_copy_fails(tmp_path):
+    capture_table(tmp_path / "mismatch_capture.txt", [0, 1, 1, 0, 0, 1])
+    write(tmp_path / "mismatch_reset.txt", [" time v(recovery) v(clk)", " 0 3e-10 0", " 1e-9 3e-10 1"])
+    with pytest.raises(BenchError, match="no release copy"):
+        mismatch.measure(tmp_path, 1.0)
+
+
+def test_mismatch_sample_with_truncated_table_fails(tmp_path):
+    table = capture_table(tmp_path / "mismatch_capture.txt", [0, 1, 1, 0, 0, 1])
+    table.write_text("\n".join(table.read_text().splitlines()[:-1] + [" 1.1e-8 0 1"]) + "\n")
+    release_table(tmp_path / "mismatch_reset.txt", [0, 0, 1, 1, 1, 1, 1, 1, 1, 1])
+    with pytest.raises(BenchError):
+        mismatch.measure(tmp_path, 1.0)
 
 
 def test_combine_leaves_out_a_figure_that_no_flip_flop_has():

@@ -1,6 +1,6 @@
 Floor of node C against the CLK low phase, tt 1.2 V 25 C
 .lib cornerMOSlv.lib mos_tt
 .temp 25
-.param supply=1.2 low_min=210p high=0.8n
+.param supply=1.2 low_min=350p high=1n
 .include floor.inc
 .end

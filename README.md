@@ -47,14 +47,14 @@ Python 3.11 or newer with `venv` is needed for the generator. `make` installs it
 
 Widths and areas are the LEF sizes that `make` writes. `doc/template.rst` describes the row.
 
-gd8_dffr_1, the rising-edge D flip-flop with asynchronous reset, exists as a schematic, `cells/gd8_dffr_1.spice`, and has no layout yet. `doc/master.rst` explains its master and slave and gives every figure of the master rows on the schematic. The other flip-flops of the plan, the buffer and the tie cells are not built yet, and `signoff/pending` lists them.
+gd8_dffr_1, the rising-edge D flip-flop with asynchronous reset, exists as a schematic, `cells/gd8_dffr_1.spice`, and has no layout yet. Its 36 devices place at 41 sites, above the area row. `doc/master.rst` explains its master, sense stage, latch and reset, and gives every figure of the master rows on the schematic. The other flip-flops of the plan, the buffer and the tie cells are not built yet, and `signoff/pending` lists them.
 
 ## Benches
 
-`benches/master.sp` and `benches/hold.sp` are signoff bench decks that run every flip-flop of the library. The first holds the master to the specification's settled-state rows, the second measures how far Q strays when D moves or RESET_B is released while CLK is high. Each writes its waveforms to tables in its run folder, and `benches/master.py` and `benches/hold.py` turn them into the figures. They run inside `signoff run signoff/gd8.toml`, and on the schematic alone with
+`benches/master.sp`, `benches/hold.sp` and `benches/mismatch.sp` are signoff bench decks that run every flip-flop of the library. The first holds the master to the specification's settled-state rows. The second measures how far Q strays when D moves or RESET_B is released while CLK is high, and checks that the first edge at least the recovery time after a release stores D. The third is one mismatch sample of the capture window and of releases with CLK high, and the library's `mismatch` row runs 30 of them at tt. Each deck writes its waveforms to tables in its run folder, and `benches/master.py`, `benches/hold.py` and `benches/mismatch.py` turn them into the figures. They run inside `signoff run signoff/gd8.toml`, and on the schematic alone with
 
 ```
-signoff sim signoff/gd8.toml master hold --schematic
+signoff sim signoff/gd8.toml master hold mismatch --schematic
 ```
 
 In a CI run on two cores, the spec check ran the two decks at their five corner points in 795 s, so `signoff sim` is best given a core for each run with `-j`. The posts need only the standard library of `python3`. `benches/studies/` holds the schematic studies behind the sizing, each run by hand with `benches/studies/run DECK`, and its README lists them.
