@@ -557,6 +557,10 @@ Results on the schematic
      - 0.511 V
      - 0.468 V
 
+The tt figures of ``c1_sizing``, CL and C1 from Eq. (1) come from a second run of the
+master deck at tt alone, ``signoff sim signoff/gd8.toml master --schematic --corner tt``,
+after the deck stated the 0.42 V tt target. The other figures did not change in it.
+
 Every binding row but ``c1_sizing`` is met on the schematic at tt and ss, and the stretch
 corner is missed, as the plan expects of the slow cold corner.
 
@@ -580,7 +584,7 @@ The figures below are on the schematics, each from the deck named beside it in
 ``benches/studies``, run with ``benches/studies/run DECK``. The previous schematic is
 ``cells/gd8_dffr_1.spice`` at commit 7da4066, run through copies of the same decks, and
 its clock-to-Q is taken at its own stated timing, 210 ps low and 0.8 ns high at tt and
-400 ps and 1.2 ns at ss. The energy of all three is taken at this schematic's timing.
+400 ps and 1.2 ns at ss. The charge and energy of all three are taken at this schematic's timing.
 
 .. list-table:: gd8_dffr_1 against its previous schematic and sg13g2_dfrbp_1
    :header-rows: 1
@@ -598,6 +602,10 @@ its clock-to-Q is taken at its own stated timing, 210 ps low and 0.8 ns high at 
      - 7.35 fF; 7.06 fF
      - 7.39 fF; 7.14 fF
      - 3.75 fF; 3.56 fF
+   * - supply charge per cycle, D low and high; ``timing_*.sp``
+     - 29.3 and 31.4 fC; 26.0 and 27.8 fC
+     - 19.7 and 19.9 fC; 17.2 and 17.4 fC
+     - 16.3 and 16.4 fC; 14.4 and 14.5 fC
    * - energy per cycle, D low and high, supply and CLK pin; ``timing_*.sp``
      - 46.3 and 48.8 fJ; 36.7 and 38.6 fJ
      - 34.4 and 34.8 fJ; 27.0 and 27.3 fJ

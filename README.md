@@ -57,7 +57,7 @@ gd8_dffr_1, the rising-edge D flip-flop with asynchronous reset, exists as a sch
 signoff sim signoff/gd8.toml master hold mismatch --schematic
 ```
 
-In a CI run on two cores, the spec check ran the two decks at their five corner points in 795 s, so `signoff sim` is best given a core for each run with `-j`. The posts need only the standard library of `python3`. `benches/studies/` holds the schematic studies behind the sizing, each run by hand with `benches/studies/run DECK`, and its README lists them.
+In a CI run on two cores, the spec check ran the master and hold decks at their five corner points and the 30 mismatch samples at tt in 681 s, so `signoff sim` is best given a core for each run with `-j`. The posts need only the standard library of `python3`. `benches/studies/` holds the schematic studies behind the sizing, each run by hand with `benches/studies/run DECK`, and its README lists them.
 
 ## Repository
 
