@@ -58,17 +58,25 @@ def edges_to_store(time, clock, reset_b, output, vdd):
     return counts
 
 
+def recovery_time(table, where):
+    """The recovery time that the deck writes as the vector v(recovery)."""
+    recovery = column(table, "v(recovery)", where)[0]
+    if not 0 < recovery < 1e-8:
+        raise BenchError(f"the recovery time {recovery:.3g} s is not a time the deck can state")
+    return recovery
+
+
 def recovery_misses(time, clock, reset_b, output, vdd, recovery):
     """(misses, releases judged): D is high, so Q must be high before the edge after the first edge at least recovery after a release."""
     rising = crossings(time, clock, vdd / 2, True)
     asserted = crossings(time, reset_b, vdd / 2, False)
     misses = judged = 0
     for release in crossings(time, reset_b, vdd / 2, True):
-        edge = next((moment for moment in rising if moment >= release + recovery), None)
-        following = next((moment for moment in rising if edge is not None and moment > edge), None)
+        later = [moment for moment in rising if moment >= release + recovery]
         stop = next((moment for moment in asserted if moment > release), time[-1])
-        if following is None or following > stop:
+        if len(later) < 2 or later[1] > stop:
             continue
+        following = later[1]
         judged += 1
         misses += value_at(time, output, following - 10e-12) <= vdd / 2
     if not judged:
@@ -90,9 +98,7 @@ def measure(folder, vdd):
                 found.setdefault(match[3], []).append(excursion(time, table[name], start, end, level))
     table = read_table(folder / "hold_reset.txt")
     time, clock = table["time"], column(table, "v(clk)", "hold_reset.txt")
-    recovery = column(table, "v(recovery)", "hold_reset.txt")[0]
-    if not 0 < recovery < 1e-8:
-        raise BenchError(f"the recovery time {recovery:.3g} s is not a time the deck can state")
+    recovery = recovery_time(table, "hold_reset.txt")
     edges, recoveries = {}, {}
     for name in table:
         match = re.fullmatch(r"v\(q_r(\d+)_(\w+)\)", name)

@@ -152,6 +152,35 @@ def charge(time, current, start, end):
     return sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(points, points[1:]))
 
 
+# CL, C1 and Eq. (1)
+
+def load_by_charge(time, forced, current, vdd, where):
+    """(CL, step): the charge into M over the forced step, divided by the step."""
+    step = vdd - least(forced)
+    leave = first_crossing(time, forced, vdd - 0.01 * step, False, 0, time[-1])
+    arrive = first_crossing(time, forced, vdd - 0.99 * step, False, 0, time[-1])
+    if leave is None or arrive is None or step < 0.1:
+        raise BenchError(f"the forced ramp on M is not in {where}")
+    return abs(charge(time, current, leave - 20e-12, arrive + 100e-12)) / step, step
+
+
+def c1_by_charge(time, ramp, current, floor, top, where):
+    """The replica's charge as its channel side passes from the floor of C to its top, over that excursion."""
+    begin = first_crossing(time, ramp, floor, True, 0, time[-1])
+    finish = first_crossing(time, ramp, top, True, 0, time[-1])
+    if begin is None or finish is None or top <= floor:
+        raise BenchError(f"the C1 replica in {where} does not cover {floor:.3f} V to {top:.3f} V")
+    return abs(charge(time, current, begin, finish)) / (top - floor)
+
+
+def eq1_c1(swing, vdd, floor, load):
+    """C1 that shares its charge with CL to give the swing, from the floor of node C."""
+    headroom = vdd - swing - floor
+    if headroom <= 0:
+        raise BenchError(f"VDD - Vswing - Vfloor is {headroom * 1e3:.1f} mV, so Eq. (1) has no C1 for {swing:.3f} V")
+    return swing / headroom * load
+
+
 # one flip-flop
 
 def edges(time, clock, vdd, share=0.5):
@@ -276,29 +305,16 @@ def measure_cell(cell, folder, vdd, vtn_sizes):
 
     # CL by charge
     table = read_table(folder / "master_load.txt")
-    forced = column(table, f"v(xload_{cell}.m)", "master_load.txt")
-    current = column(table, f"i(vload_{cell})", "master_load.txt")
-    amplitude = vdd - least(forced)
-    leave = first_crossing(table["time"], forced, vdd - 0.01 * amplitude, False, 0, table["time"][-1])
-    arrive = first_crossing(table["time"], forced, vdd - 0.99 * amplitude, False, 0, table["time"][-1])
-    if leave is None or arrive is None or amplitude < 0.1:
-        raise BenchError(f"{cell}: the forced ramp on M is not in master_load.txt")
-    load = abs(charge(table["time"], current, leave - 20e-12, arrive + 100e-12)) / amplitude
+    load, amplitude = load_by_charge(table["time"], column(table, f"v(xload_{cell}.m)", "master_load.txt"),
+                                     column(table, f"i(vload_{cell})", "master_load.txt"), vdd, f"master_load.txt for {cell}")
 
     # C1 by charge over its real excursion
     floor = floors[settled + WINDOW - 1]
     top = least(value_at(time, node_c, next(moment for moment in falling if moment > cycles[index][0])) for index in window)
     table = read_table(folder / "master_c1.txt")
-    ramp, current = column(table, f"v(c1_{cell})", "master_c1.txt"), column(table, f"i(vc1_{cell})", "master_c1.txt")
-    begin = first_crossing(table["time"], ramp, floor, True, 0, table["time"][-1])
-    finish = first_crossing(table["time"], ramp, top, True, 0, table["time"][-1])
-    if begin is None or finish is None or top <= floor:
-        raise BenchError(f"{cell}: the C1 replica does not cover {floor:.3f} V to {top:.3f} V")
-    c1 = abs(charge(table["time"], current, begin, finish)) / (top - floor)
-    headroom = vdd - amplitude - floor
-    if headroom <= 0:
-        raise BenchError(f"{cell}: Eq. (1) has no answer, VDD less the target swing and the floor is {headroom:.3f} V")
-    c1_eq1 = amplitude / headroom * load
+    c1 = c1_by_charge(table["time"], column(table, f"v(c1_{cell})", "master_c1.txt"), column(table, f"i(vc1_{cell})", "master_c1.txt"),
+                      floor, top, f"master_c1.txt for {cell}")
+    c1_eq1 = eq1_c1(amplitude, vdd, floor, load)
 
     figures = {
         "swing_V": swing,

@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from hold import excursion, recovery_misses, release_stretches  # noqa: E402
+from hold import excursion, recovery_misses, recovery_time, release_stretches  # noqa: E402
 from master import BenchError, column, first_crossing, read_table, report, run_folder, train_cycles  # noqa: E402
 
 DISTURBANCE_SHARE = 0.10
@@ -41,9 +41,7 @@ def release_errors(table, cell, vdd):
     """(disturbed releases, recovery misses) over the release copies of one flip-flop."""
     where = "mismatch_reset.txt"
     time, clock = table["time"], column(table, "v(clk)", where)
-    recovery = column(table, "v(recovery)", where)[0]
-    if not 0 < recovery < 1e-8:
-        raise BenchError(f"the recovery time {recovery:.3g} s is not a time the deck can state")
+    recovery = recovery_time(table, where)
     copies = [match[1] for match in (re.fullmatch(rf"v\(q_r(\d+)_{cell}\)", name) for name in table) if match]
     if not copies:
         raise BenchError(f"{where} has no release copy of {cell}")

@@ -29,14 +29,14 @@ def measuring(ratios):
 # Eq. (1)
 
 def test_eq1_and_its_swing_agree():
-    assert eq1.eq1(SWING, VDD, FLOOR, LOAD) == pytest.approx(COMPUTED)
+    assert eq1.eq1_c1(SWING, VDD, FLOOR, LOAD) == pytest.approx(COMPUTED)
     assert eq1.predicted_swing(COMPUTED, VDD, FLOOR, LOAD) == pytest.approx(SWING)
 
 
 @pytest.mark.parametrize("floor", [0.5, 0.625])
 def test_no_room_fails(floor):
     with pytest.raises(BenchError, match="no C1"):
-        eq1.eq1(SWING, VDD, floor, LOAD)
+        eq1.eq1_c1(SWING, VDD, floor, LOAD)
 
 
 @pytest.mark.parametrize("floor", [0.5, 0.625])

@@ -21,8 +21,8 @@ from threading import Lock
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
-from master import (WINDOW, BenchError, charge, column, crossings, first_crossing, floors_of, least,  # noqa: E402
-                    read_table, settle_cycle, sides_at_fall, train_cycles, value_at)
+from master import (WINDOW, BenchError, c1_by_charge, charge, column, crossings, eq1_c1, first_crossing, floors_of,  # noqa: E402
+                    least, read_table, settle_cycle, sides_at_fall, train_cycles, value_at)
 
 
 @dataclass(frozen=True)
@@ -80,14 +80,6 @@ class Round:
     computed: float
 
 
-def eq1(swing, vdd, floor, load):
-    """C1 that shares its charge with CL to give the swing, from the floor of node C."""
-    room = vdd - swing - floor
-    if room <= 0:
-        raise BenchError(f"VDD - Vswing - Vfloor is {room * 1e3:.1f} mV, so Eq. (1) has no C1 for {swing:.3f} V")
-    return swing / room * load
-
-
 def predicted_swing(c1, vdd, floor, load):
     return c1 * (vdd - floor) / (c1 + load)
 
@@ -113,7 +105,7 @@ def iterate(measure, capacitor, vdd, swing=SWING, redraw=lengthen, rounds=ROUNDS
     history = []
     for number in range(1, rounds + 1):
         drawn, load, floor = measure(capacitor)
-        history.append(Round(number, capacitor, drawn, load, floor, eq1(swing, vdd, floor, load)))
+        history.append(Round(number, capacitor, drawn, load, floor, eq1_c1(swing, vdd, floor, load)))
         if report:
             report(history[-1])
         if agree(drawn, history[-1].computed, tolerance):
@@ -239,12 +231,7 @@ def figures(table, corner):
     # C1 by charge over its real excursion
     floor = floors[settled + WINDOW - 1]
     top = least(value_at(time, node_c, next(moment for moment in falling if moment > edge)) for edge, _, _ in window)
-    ramp, current = column(table, "v(c1)", where), column(table, "i(vc1)", where)
-    begin = first_crossing(time, ramp, floor, True, 0, time[-1])
-    finish = first_crossing(time, ramp, top, True, 0, time[-1])
-    if begin is None or finish is None or top <= floor:
-        raise BenchError(f"the C1 replica does not cover {floor:.3f} V to {top:.3f} V")
-    c1 = abs(charge(time, current, begin, finish)) / (top - floor)
+    c1 = c1_by_charge(time, column(table, "v(c1)", where), column(table, "i(vc1)", where), floor, top, where)
 
     return Figures(settled, floor, top, swing, misses, len(cycles) - 1, load, c1)
 
