@@ -22,8 +22,8 @@ gd8 master stage in the settled state
 
 * forced levels
 * The target swing is 0.40 V at ss. At tt it is the swing that C1 sized by Eq. (1) at ss
-* gives there, 0.42 V in benches/studies/eq1.py with C1 at 0.77 / 0.93 um.
-.param swing_target_tt=0.42 swing_target_ss=0.4 trip_step=10m
+* gives there, 0.43 V in benches/studies/eq1.py with C1 at 0.77 / 0.89 um.
+.param swing_target_tt=0.43 swing_target_ss=0.4 trip_step=10m
 .param swing_target={vdd > 1.14 ? swing_target_tt : swing_target_ss}
 .param load_edge={first + 2*period} load_start={load_edge + 1.5n}
 

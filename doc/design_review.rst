@@ -343,7 +343,7 @@ changes to "Reset and set". gd8_dffr_1 was redesigned on its schematic against i
      - C1 is sized by Eq. (1) at ss for 0.40 V, iterated with its own floor, and the tt
        target is the swing that C1 then gives. If ss misses its swing, the circuit changes.
      - ``benches/studies/eq1.py`` and its tests. The iteration converges in two rounds, and
-       ``benches/master.sp`` states the 0.42 V that this C1 gives at tt as the tt target.
+       ``benches/master.sp`` states the 0.43 V that this C1 gives at tt as the tt target.
        With that C1 Q misses D at tt and the ss swing is under 0.40 V, so the drawn C1 is
        larger and ``c1_sizing`` stands on the pending list with the numbers.
    * - D3
@@ -353,16 +353,17 @@ changes to "Reset and set". gd8_dffr_1 was redesigned on its schematic against i
      - The mismatch bench captures with D at the stated setup and hold plus a guard that
        it states, and the Liberty keeps the nominal values.
      - ``benches/mismatch.sp`` with a guard of 150 ps, run by the ``mismatch`` row with
-       ``samples = 30`` at tt, and met on the schematic. Without the guard 4 of the 30
-       samples miss.
+       ``samples = 30`` at tt, and met on the schematic. In a run of the same row with the
+       guard at zero, 4 of the 30 samples miss.
    * - D4
      - Thirty samples of the master and hold decks would cost more than the whole signoff
        stage.
      - medium
      - The samples run a deck of their own with only the capture-window and release
        copies, and their runs count in the signoff stage's budget.
-     - ``benches/mismatch.sp``. The 30 samples take about 8 CPU-minutes, and ``.ci/run``
-       prints the time of the tests stage that runs them.
+     - ``benches/mismatch.sp``. The 30 samples took about 8 CPU-minutes in a
+       ``signoff sim signoff/gd8.toml mismatch --schematic`` run, and ``.ci/run`` prints the
+       time of the tests stage that runs them.
    * - D5
      - Fresh random gates at each review would replace those that found no layout.
      - medium

@@ -25,8 +25,9 @@ shares its charge with C1. That side falls, and the keeper P3 or P4 holds the ot
 up. No device on C or in the pair is gated by an inverted clock.
 
 The slave waits for the master. CLK_B is CLK through a plain inverter, and CLK_D is CLK_B
-through a second inverter whose PMOS is 2 um long. CLK_D therefore rises about half a
-nanosecond after CLK at tt and falls within about 150 ps of CLK falling. CLK_D switches the
+through a second inverter whose PMOS is 2 um long. CLK_D therefore rises 530 ps after CLK
+at tt and falls 144 ps after CLK falls, and 854 and 223 ps at ss, in
+``benches/studies/timing_*.sp``. CLK_D switches the
 tail XS9 of a sense stage whose inputs XS7 and XS8 are gated by M and M_N. The stage pulls
 S_B low when M is the lower side and R_B low when M_N is, and the latch turns that into Q
 and Q_N. While CLK is low, XS5 and XS6 precharge S_B and R_B and the latch holds.
@@ -218,8 +219,9 @@ computes C1, redraws it by changing L on its one finger of 0.77 um, and measures
 again, until drawn and computed C1 agree within 20%.
 
 C1 is measured by charge over the real excursion of C, because Eq. (1) is a charge
-balance, and CL by charge on M with the charge that the sense stage draws in the same
-window one cycle earlier taken out. The table comes from ``python3 benches/studies/eq1.py``.
+balance, and CL by charge on M in a copy whose CLK rises once, as in the master bench.
+Both use the master bench's own routines. The table comes from ``python3
+benches/studies/eq1.py``.
 
 .. list-table:: Eq. (1) at ss, C1 redrawn by its length
    :header-rows: 1
@@ -233,19 +235,19 @@ window one cycle earlier taken out. The table comes from ``python3 benches/studi
      - Eq. (1)
    * - 1
      - 0.77 / 2.5 um
-     - 21.9 fF
-     - 3.43 fF
+     - 22.0 fF
+     - 3.31 fF
      - 0.511 V
-     - 8.12 fF
+     - 7.85 fF
    * - 2
-     - 0.77 / 0.93 um
-     - 8.30 fF
-     - 3.43 fF
-     - 0.483 V
-     - 6.96 fF
+     - 0.77 / 0.89 um
+     - 7.98 fF
+     - 3.32 fF
+     - 0.481 V
+     - 6.68 fF
 
-The iteration converges on one finger of 0.77 / 0.93 um, drawn and computed within 20%.
-With that C1 the ss swing is 0.364 V, under the 0.40 V target, and at tt Q misses D on 38
+The iteration converges on one finger of 0.77 / 0.89 um, drawn and computed within 20%.
+With that C1 the ss swing is 0.357 V, under the 0.40 V target, and at tt Q misses D on 39
 of 80 cycles. Two effects that Eq. (1) leaves out make the difference. At the rising edge
 C jumps by clock feedthrough through P5 and N3 and by the charge left on the pair's tail,
 which costs the pair most of its headroom when C1 is small. And the sense stage, once it
@@ -253,11 +255,11 @@ fires, pulls both M and M_N down, so that the high side falls too and the differ
 the stage resolves shrinks. The drawn C1 stays at 0.77 / 2.5 um, and
 ``c1_sizing`` stands on the pending list.
 
-``benches/master.sp`` states the tt target as 0.42 V, the swing that the converged C1
+``benches/master.sp`` states the tt target as 0.43 V, the swing that the converged C1
 gives at tt in the table below, and 0.40 V at ss. Even the converged C1 would miss
-``c1_sizing`` at tt. With its own tt figures, a floor of 0.541 V and CL of 3.50 fF,
-Eq. (1) asks 6.15 fF for 0.42 V where that C1 measures 9.17 fF, 49% apart, because Eq. (1)
-predicts 57 mV more swing than the simulation gives.
+``c1_sizing`` at tt. With its own tt figures, a floor of 0.540 V and CL of 3.51 fF,
+Eq. (1) asks 6.56 fF for 0.43 V where that C1 measures 8.78 fF, 34% apart, because Eq. (1)
+predicts 40 mV more swing than the simulation gives.
 
 Eq. (1) is also the second calculation of the swing, Vswing = C1 (VDD - Vfloor) /
 (C1 + CL) with the measured C1, CL and floor, from the same run.
@@ -279,20 +281,20 @@ Eq. (1) is also the second calculation of the swing, Vswing = C1 (VDD - Vfloor) 
    * - 0.77 / 2.5 um, drawn
      - ss
      - 0.468 V
-     - 0.492 V
+     - 0.494 V
      - 0
-   * - 0.77 / 0.93 um, Eq. (1)
+   * - 0.77 / 0.89 um, Eq. (1)
      - tt
-     - 0.420 V
-     - 0.477 V
-     - 38
-   * - 0.77 / 0.93 um, Eq. (1)
+     - 0.432 V
+     - 0.472 V
+     - 39
+   * - 0.77 / 0.89 um, Eq. (1)
      - ss
-     - 0.364 V
+     - 0.357 V
      - 0.423 V
      - 0
 
-Eq. (1) predicts 16 to 24 mV more than we simulate with the drawn C1 and 57 to 59 mV
+Eq. (1) predicts 16 to 26 mV more than we simulate with the drawn C1 and 40 to 66 mV
 more with the small one, which agrees with the feedthrough growing as C1 shrinks. We
 checked the drawn C1 by charge, 24.1 fF at tt, against the oxide. A gate of 0.77 by
 2.5 um with the model card's 2.24 nm oxide makes 29.7 fF, and the charge figure is 19%
@@ -330,8 +332,9 @@ will later give.
      - 350 ps
      - 500 ps
 
-The low widths work in the settled state, and 70% of each fails. The high widths leave the
-latch time to settle before the sense stage precharges, which takes about 1.5 ns at ss.
+The low widths work in the settled state, and 70% of each fails. The high widths let Q
+settle before CLK falls and the sense stage precharges, since the settled clock-to-Q is
+1.48 ns at ss (Results on the schematic).
 Setup and hold pass with margin. The widths and the window come from
 ``benches/studies/sweep.py`` on this schematic, and the recovery time from the hold bench.
 
@@ -456,7 +459,7 @@ Results on the schematic
      - met
    * - ``c1_sizing``, c1_eq1_error_pct
      - at most 20%, tt only
-     - 245%
+     - 221%
      - 183%
      - 121%
      - missed
@@ -499,13 +502,13 @@ Results on the schematic
      - 1.14 V
      - 1.03 V
    * - CL by charge
-     - 3.52 fF
+     - 3.53 fF
      - 3.27 fF
    * - C1 by charge over its excursion
      - 24.1 fF
      - 21.9 fF
-   * - C1 from Eq. (1) at the target swing, 0.42 V at tt and 0.40 V at ss
-     - 7.0 fF
+   * - C1 from Eq. (1) at the target swing, 0.43 V at tt and 0.40 V at ss
+     - 7.5 fF
      - 7.7 fF
    * - clock-to-Q settled, rise and fall
      - 813 and 878 ps
@@ -556,10 +559,6 @@ Results on the schematic
      - 0.536 V
      - 0.511 V
      - 0.468 V
-
-The tt figures of ``c1_sizing``, CL and C1 from Eq. (1) come from a second run of the
-master deck at tt alone, ``signoff sim signoff/gd8.toml master --schematic --corner tt``,
-after the deck stated the 0.42 V tt target. The other figures did not change in it.
 
 Every binding row but ``c1_sizing`` is met on the schematic at tt and ss, and the stretch
 corner is missed, as the plan expects of the slow cold corner.

@@ -21,8 +21,8 @@ from threading import Lock
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
-from master import (WINDOW, BenchError, c1_by_charge, charge, column, crossings, eq1_c1, first_crossing, floors_of,  # noqa: E402
-                    least, read_table, settle_cycle, sides_at_fall, train_cycles, value_at)
+from master import (WINDOW, BenchError, c1_by_charge, column, crossings, eq1_c1, floors_of, least,  # noqa: E402
+                    load_by_charge, read_table, settle_cycle, sides_at_fall, train_cycles, value_at)
 
 
 @dataclass(frozen=True)
@@ -47,7 +47,6 @@ SHORTEST = 0.13
 CYCLES = 80
 RAMP = 50e-12
 FIRST = 1e-9
-LOAD_CYCLE = 3
 C1_RAMP = 20e-9
 PARALLEL = 3
 VECTORS = ("v(clk)", "v(d)", "v(q)", "v(xtrain.c)", "v(xtrain.m)", "v(xtrain.m_n)", "v(xload.m)", "i(vload)", "v(c1)", "i(vc1)")
@@ -158,7 +157,7 @@ def deck(corner, capacitor):
         f".temp {corner.temperature}",
         f".param vdd={corner.vdd} low={corner.low} high={corner.high} ramp={RAMP} first={FIRST} swing={SWING}",
         ".param period={low + high}",
-        f".param load_start={{first + {LOAD_CYCLE}*period + high - 350p}}",
+        ".param load_edge={first + 2*period} load_start={load_edge + 1.5n}",
         ".include cell.spice",
         "vdd vdd 0 {vdd}",
         "vhigh high 0 {vdd}",
@@ -169,11 +168,12 @@ def deck(corner, capacitor):
         "xtrain d clk high q qn vdd 0 gd8_dffr_1",
         "cq q 0 5f",
         "",
-        "* CL by charge, with N1 off and M_N held high",
+        "* CL by charge, with N1 off and M_N held high, as in benches/master.sp",
+        "vclk_load clk_load 0 pwl(0 0 {load_edge - ramp/2} 0 {load_edge + ramp/2} {vdd})",
         "vload xload.m 0 pwl(0 {vdd} {load_start} {vdd} {load_start + 200p} {vdd - swing} "
         "{load_start + 600p} {vdd - swing} {load_start + 700p} {vdd})",
         "vload_high xload.m_n 0 {vdd}",
-        "xload 0 clk high q_load qn_load vdd 0 gd8_dffr_1",
+        "xload 0 clk_load high q_load qn_load vdd 0 gd8_dffr_1",
         "cq_load q_load 0 5f",
         "",
         "* C1 replica, its channel side ramped from VSS to VDD",
@@ -198,7 +198,7 @@ def figures(table, corner):
     to its top as CLK falls, divided by that excursion. Eq. (1) is a charge balance, and the
     capacitor works there near its threshold, where its gate-area value overstates it.
     """
-    vdd, period, where = corner.vdd, corner.low + corner.high, "out.txt"
+    vdd, where = corner.vdd, "out.txt"
     time = table["time"]
     clock, data, output = (column(table, name, where) for name in ("v(clk)", "v(d)", "v(q)"))
     node_c, node_m, node_m_n = (column(table, f"v(xtrain.{node})", where) for node in ("c", "m", "m_n"))
@@ -216,19 +216,8 @@ def figures(table, corner):
     swing = least(vdd - sides_at_fall(time, falling, edge, bit, node_m, node_m_n)[0] for edge, bit, _ in window)
     misses = sum(bit != stored for _, bit, stored in cycles[1:])
 
-    # CL by charge
-    # The sense stage still pulls on M late in the high phase, so we take away the charge
-    # of the same window one cycle earlier, when M stays at VDD.
-    forced, current = column(table, "v(xload.m)", where), column(table, "i(vload)", where)
-    amplitude = vdd - least(forced)
-    leave = first_crossing(time, forced, vdd - 0.01 * amplitude, False, 0, time[-1])
-    arrive = first_crossing(time, forced, vdd - 0.99 * amplitude, False, 0, time[-1])
-    if leave is None or arrive is None or amplitude < 0.1:
-        raise BenchError("the forced ramp on M is not in the table")
-    start, end = leave - 20e-12, arrive + 100e-12
-    load = abs(charge(time, current, start, end) - charge(time, current, start - period, end - period)) / amplitude
-
-    # C1 by charge over its real excursion
+    # CL and C1 by charge
+    load, _ = load_by_charge(time, column(table, "v(xload.m)", where), column(table, "i(vload)", where), vdd, where)
     floor = floors[settled + WINDOW - 1]
     top = least(value_at(time, node_c, next(moment for moment in falling if moment > edge)) for edge, _, _ in window)
     c1 = c1_by_charge(time, column(table, "v(c1)", where), column(table, "i(vc1)", where), floor, top, where)
