@@ -86,6 +86,53 @@ def test_threshold_never_reached_fails():
         master.threshold_voltage([0, 0.4, 0.8], [1e-12, 1e-10, 1e-8], 1e-7)
 
 
+# CL and C1 by charge
+
+def ramp_into(capacitance, low, high):
+    """Samples every 10 ps of a node ramped from high to low and back, and the current into a fixed capacitance."""
+    time = [step * 10e-12 for step in range(121)]
+    level = [high if step < 20 or step >= 100 else high - (high - low) * min(step - 20, 40) / 40 for step in range(121)]
+    current = [0.0] + [capacitance * (level[step] - level[step - 1]) / 10e-12 for step in range(1, 121)]
+    return time, level, current
+
+
+def test_load_by_charge_of_a_fixed_capacitance():
+    time, forced, current = ramp_into(3.5e-15, 0.8, 1.2)
+    load, step = master.load_by_charge(time, forced, current, 1.2, "a table")
+    assert step == pytest.approx(0.4)
+    assert load == pytest.approx(3.5e-15, rel=0.02)
+
+
+def test_load_by_charge_without_a_ramp_fails():
+    with pytest.raises(BenchError, match="forced ramp"):
+        master.load_by_charge([0, 1e-9, 2e-9], [1.2, 1.2, 1.2], [0, 0, 0], 1.2, "a table")
+
+
+def test_c1_by_charge_of_a_fixed_capacitance():
+    time = [step * 1e-9 for step in range(21)]
+    ramp = [0.06 * step for step in range(21)]
+    current = [-24e-15 * 0.06 / 1e-9] * 21
+    assert master.c1_by_charge(time, ramp, current, 0.5, 0.7, "a table") == pytest.approx(24e-15, rel=0.01)
+
+
+@pytest.mark.parametrize("floor, top", [(0.7, 0.5), (0.5, 1.5)])
+def test_c1_by_charge_outside_the_replica_fails(floor, top):
+    time = [step * 1e-9 for step in range(21)]
+    with pytest.raises(BenchError, match="C1 replica"):
+        master.c1_by_charge(time, [0.06 * step for step in range(21)], [1e-15] * 21, floor, top, "a table")
+
+
+def test_eq1_of_a_hand_case():
+    # 0.40 V of swing from a 0.51 V floor at 1.08 V leaves 0.17 V, so C1 is 0.40 / 0.17 of CL.
+    assert master.eq1_c1(0.40, 1.08, 0.51, 3.4e-15) == pytest.approx(8.0e-15)
+
+
+@pytest.mark.parametrize("floor", [0.68, 0.70])
+def test_eq1_without_headroom_fails(floor):
+    with pytest.raises(BenchError, match="no C1"):
+        master.eq1_c1(0.40, 1.08, floor, 3.4e-15)
+
+
 # choices
 
 @pytest.mark.parametrize("values", [[0.41, 0.52], [0.52, 0.41]])
