@@ -12,12 +12,18 @@ VENV_STAMP := $(VENV)/.installed
 CELLS := gd8_inv_1 gd8_tap_1 gd8_fill_1 gd8_fill_2
 CELLS_STAMP := build/.cells
 JOBS ?= $(shell nproc)
-GENERATOR := $(shell find src/gd8 -name '*.py' 2>/dev/null) $(wildcard cells/*.spice)
+GENERATOR := $(filter-out src/gd8/characterize/%,$(shell find src/gd8 -name '*.py' 2>/dev/null)) $(wildcard cells/*.spice)
+CHARACTERISER := $(wildcard src/gd8/characterize/*.py)
+CHARACTERISED_STAMP := build/.characterised
 
-.PHONY: all views picture case tap-corners bench-generator test clean kit
+.PHONY: all cells characterise views picture case tap-corners bench-generator test clean kit
 .DELETE_ON_ERROR:
 
-all: kit $(CELLS_STAMP)
+all: kit $(CELLS_STAMP) $(CHARACTERISED_STAMP)
+
+cells: kit $(CELLS_STAMP)
+
+characterise: kit $(CHARACTERISED_STAMP)
 
 kit:
 	@test -d "$(KIT)/libs.tech" || { \
@@ -38,10 +44,19 @@ $(CELLS_STAMP): $(VENV_STAMP) $(GENERATOR) Makefile | kit
 	PYTHONPATH=src $(VENV_PYTHON) -m gd8.build --jobs $(JOBS) --out build $(CELLS)
 	touch $@
 
+# Liberty and Verilog
+# The characteriser extracts the cells with signoff, simulates both corners and writes
+# build/lib and build/verilog.
+$(CHARACTERISED_STAMP): $(CELLS_STAMP) $(CHARACTERISER) signoff/gd8.limits.toml | kit
+	PYTHONPATH=src $(VENV_PYTHON) -m gd8.characterize --jobs $(JOBS) $(CELLS)
+	touch $@
+
 # Committed views
-views: $(CELLS_STAMP)
-	mkdir -p lef
+views: $(CELLS_STAMP) $(CHARACTERISED_STAMP)
+	mkdir -p lef lib verilog
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp $(CELLS:%=build/verilog/%.v) verilog/
 
 # Layout picture for the template document
 picture: $(CELLS_STAMP)

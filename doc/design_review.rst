@@ -84,9 +84,11 @@ The plan is "gd8: an 8-track flip-flop library for IHP SG13G2", and the first re
        ``alter``, runs go in parallel with one thread each, and constraint tables are two
        by two with at most 7 bracketed steps. That is about 3,600 runs, or 25 minutes on
        2 cores (Views and characterisation).
-     - The characteriser's run-count test and the stage times that ``.ci/run`` prints.
-       The characteriser is not written yet, and the flip-flops it would time stand on the
-       pending list as ``release:cell`` rows.
+     - The characteriser counts its runs per cell and corner, fails past the budget in
+       ``src/gd8/characterize/budget.py`` on every CI run, and ``tests/test_characterize.py``
+       holds a count one past a budget to a failure. ``.ci/run`` prints the characterise
+       stage's time. It covers the row cells so far, and the flip-flops it will time stand
+       on the pending list as ``release:cell`` rows (``doc/characterisation.rst``).
    * - R6
      - The C1 row asked for Eq. (1) at both corners, which the same devices cannot meet,
        and the threshold in the plan's table did not follow the plan's own definition.

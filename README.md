@@ -13,7 +13,9 @@ make test
 
 The kit is found through `PDK_ROOT`, the folder that holds `ihp-sg13g2` (`/opt/pdk` when the variable is unset), and `make` and `make test` stop with a message when the kit is not there. OpenROAD-flow-scripts is found through `FLOW_HOME`.
 
-The LEF in `lef/` is committed. After a change to the generator, `make views` copies the rebuilt LEF there, and sign-off compares the committed views with the ones it rebuilds. `make clean` removes `build/`.
+`make` then characterises the cells. It runs `signoff extract` on them, simulates the extracted netlists in ngspice at the specification's tt and ss corners, and writes the Liberty to `build/lib/` and the Verilog models, written from the tt Liberty, to `build/verilog/`. `make cells` and `make characterise` run the two steps alone. `doc/characterisation.rst` describes the runs, the run budget and the checks we made by hand.
+
+The LEF in `lef/`, the Liberty in `lib/` and the Verilog in `verilog/` are committed. After a change to the generator or the characteriser, `make views` copies the rebuilt views there, and sign-off compares the committed views with the ones it rebuilds. `make clean` removes `build/`.
 
 `make tap-corners` is the abutment case. It builds three small generator cases from `tests/cases/` (inv_2, inv_4 and buf_4) into `build/cases/` and runs signoff's drawn checks on `tests/cases/tap_corners.toml`, whose library is wide enough that the abutment sample lays taps of two rows corner to corner across their VDD rail. It is short enough for CI, so `make test` runs it.
 
@@ -21,7 +23,7 @@ The LEF in `lef/` is committed. After a change to the generator, `make views` co
 
 `make bench-generator` builds the library's logic cells, the cases in `tests/cases/` and the random gates in `tests/fixtures/`, each alone on one core, and writes `reports/generator.csv` with the width, work, rounds, wall time and result of each, and the commit. It took 71 minutes of wall time, summed over the builds in `reports/generator.csv`, and `BENCH_JOBS=N` runs N builds at once, each on a core of its own. The fixtures were copied unchanged from the plan's generator cases, and their README says how they were drawn.
 
-CI runs `.ci/run` from a fresh clone. It installs what is missing, then runs `make` and `make test`, and prints the time of each stage.
+CI runs `.ci/run` from a fresh clone. It installs what is missing, then runs `make cells`, `make characterise` and `make test`, and prints the time of each stage.
 
 ## Tools the project needs
 
@@ -29,12 +31,13 @@ CI runs `.ci/run` from a fresh clone. It installs what is missing, then runs `ma
 |---|---|
 | `signoff` | The sign-off command installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. Anything not yet met is listed in `signoff/pending`. |
 | ngspice | Benches and characterisation with the kit's models |
+| Icarus Verilog | Compiling the generated Verilog models in the tests |
 | Magic | Extraction of the cells for re-simulation and comparison |
 | Netgen | LVS |
 | KLayout | The kit's DRC decks and looking at layouts |
 | OpenROAD | Placing and routing the test block, through OpenROAD-flow-scripts |
 
-Python 3.11 or newer with `venv` is needed for the generator. `make` installs its packages from PyPI at pinned versions, klayout 0.30.12, ortools 9.15.6755 and pytest 9.2.0.
+Python 3.11 or newer with `venv` is needed for the generator and the characteriser. `make` installs their packages from PyPI at pinned versions, klayout 0.30.12, liberty-parser 0.0.29, ortools 9.15.6755 and pytest 9.2.0. liberty-parser reads the Liberty back when the Verilog models are written and in the tests.
 
 ## Cells
 
@@ -45,7 +48,7 @@ Python 3.11 or newer with `venv` is needed for the generator. `make` installs it
 | gd8_fill_1 | row filler | 1 site, 0.48 um | 1.61 um2 |
 | gd8_fill_2 | row filler | 2 sites, 0.96 um | 3.23 um2 |
 
-Widths and areas are the LEF sizes that `make` writes. `doc/template.rst` describes the row.
+Widths and areas are the LEF sizes that `make` writes, and the Liberty gives the same areas. `doc/template.rst` describes the row.
 
 gd8_dffr_1, the rising-edge D flip-flop with asynchronous reset, exists as a schematic, `cells/gd8_dffr_1.spice`, and has no layout yet. The placement step of `python -m gd8.build gd8_dffr_1` puts its 36 devices in 41 sites, above the area row. `doc/master.rst` explains its master, sense stage, latch and reset, and gives every figure of the master rows on the schematic. The other flip-flops of the plan, the buffer and the tie cells are not built yet, and `signoff/pending` lists them.
 
@@ -64,8 +67,10 @@ In a CI run on two cores, the spec check ran the master and hold decks at their 
 | folder | holds |
 |---|---|
 | `src/gd8/` | layout generator: kit rules, row template, schematic reader, placement, routing, access points, GDS and LEF writers, and its benchmark |
+| `src/gd8/characterize/` | characteriser, Liberty writer and the Verilog writer that reads the Liberty |
 | `cells/` | hand-written schematics, one per cell |
 | `lef/` | committed LEF of every cell and of the site |
+| `lib/` | committed Liberty, one file per corner |
 | `verilog/` | committed Verilog models |
 | `benches/` | signoff bench decks and the scripts that read their tables |
 | `benches/studies/` | schematic studies of the flip-flop master and its sizing |
