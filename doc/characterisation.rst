@@ -82,7 +82,8 @@ The other figures come from the same kind of run.
   ``rise_capacitance`` and the falling edge ``fall_capacitance``.
 - **Leakage** is the power from all sources, inputs included, at the operating point of
   every input state, all states in one operating point. The same run checks each output
-  against the cell's function, to within 10% of VDD.
+  against the cell's function, to within 10% of VDD. The tap and fill cells extract to
+  capacitors and a floating well alone, so their leakage comes out as 0 pW.
 - **Energy** is the VDD supply's energy over each edge's window, less the supply's settled
   power over the window and, on a rising output, less the load's C VDD^2.
 - **Delays with side inputs.** An arc is measured in every side state that lets its input
@@ -223,3 +224,50 @@ Ours has 10% more input capacitance and 6 to 8% more internal energy. Its A net 
 0.50 fF of wiring in the extraction, counting the coupling to Y twice, which is the size
 of the difference, but the kit's Liberty does not say from which netlist it was taken, so
 we have not separated wiring from method.
+
+CI budget
+---------
+
+The plan's first table gave every CI stage a budget on 2 cores. We measured the stages in a
+run of ``.ci/run`` from a clean clone of commit a8b9ca3, pinned to two cores, and rebuilt
+the table from it. The characterise stage holds the extraction as well.
+
+.. list-table:: CI stages on 2 cores
+   :header-rows: 1
+   :widths: 28 18 18 36
+
+   * - stage
+     - first budget
+     - measured
+     - budget from now
+   * - install
+     - 3 min
+     - 54 s
+     - 3 min
+   * - build cells
+     - 5 min
+     - 2 s
+     - 5 min, for the flip-flops to come
+   * - extract and characterise
+     - 1 + 25 min
+     - 8 s, 60 runs in 5.8 CPU s
+     - 22 min
+   * - block
+     - 6 min
+     - not built yet
+     - 6 min
+   * - tests, signoff run and faults
+     - 3 + 17 min
+     - 1041 s (pytest 92 s, spec 658 s, faults 81 s)
+     - 24 min
+   * - total
+     - 60 min
+     - 1105 s
+     - 60 min
+
+The characterise budget comes from the measured costs. Twelve cells at two corners take
+about 3,600 runs, nearly all of them flip-flop runs. At the 0.68 CPU s per run that the
+gd8_dffr_1 schematic costs at tt, that is about 41 CPU minutes, or 20 minutes on 2 cores,
+and 22 minutes leaves a tenth for the wiring that extraction adds. The tests stage is
+already at 17 minutes with one flip-flop, most of it the spec check with its 30 mismatch
+samples, so it takes the 4 minutes that the characterise stage no longer needs.
