@@ -100,7 +100,7 @@ def table_of(grid, measured, edge, figure):
     return liberty.Table(grid.slews, grid.loads, values)
 
 
-def assemble(name, corner, area, tasks, results, grid):
+def assemble(name, area, tasks, results, grid):
     kind = cells.lookup(name)
     cell = liberty.CellResult(name, kind, area)
     delays = {}
@@ -155,6 +155,10 @@ def main(argv=None):
         for name in args.cells:
             budget.budget_for(name)
         models = spice.kit_models()
+        stale = [Path(args.lib) / f"{LIBERTY_NAMES[name]}.lib" for name in wanted]
+        stale += [Path(args.verilog) / f"{name}.v" for name in args.cells]
+        for path in stale:
+            path.unlink(missing_ok=True)
         if not args.no_extract:
             extract(args.config, args.cells)
         grid = tables.Grid()
@@ -166,8 +170,13 @@ def main(argv=None):
                 netlist = Path(args.extracted) / f"{name}.spice"
                 jobs.append((corner_name, name, plan(name, corners[corner_name], netlist, models, grid,
                                                      thresholds, args.work)))
-        ledger = budget.Ledger()
         everything = [task for _, _, tasks in jobs for task in tasks]
+        planned = budget.Ledger()
+        for task in everything:
+            planned.add(task.cell, task.corner.name, task.runs, 0.0)
+        planned.check()
+
+        ledger = budget.Ledger()
         with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             outcomes = list(pool.map(execute, everything))
         for task, (_, seconds) in zip(everything, outcomes):
@@ -183,7 +192,7 @@ def main(argv=None):
             measured = [next(results) for _ in tasks]
             area = lef_area(Path(args.lef) / f"{name}.lef")
             by_corner.setdefault(corner_name, []).append(
-                assemble(name, corners[corner_name], area, tasks, measured, grid))
+                assemble(name, area, tasks, measured, grid))
             ports[name] = tuple(port for port in runs.read_ports(Path(args.extracted) / f"{name}.spice", name)
                                 if port.upper() not in SUPPLIES)
 

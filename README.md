@@ -13,7 +13,7 @@ make test
 
 The kit is found through `PDK_ROOT`, the folder that holds `ihp-sg13g2` (`/opt/pdk` when the variable is unset), and `make` and `make test` stop with a message when the kit is not there. OpenROAD-flow-scripts is found through `FLOW_HOME`.
 
-`make` then characterises the cells. It runs `signoff extract` on them, simulates the extracted netlists in ngspice at the specification's tt and ss corners, and writes the Liberty to `build/lib/` and the Verilog models, written from the tt Liberty, to `build/verilog/`. `make cells` and `make characterise` run the two steps alone. `doc/characterisation.rst` describes the runs, the run budget and the checks we made by hand.
+`make` then characterises the cells. It runs `signoff extract` on them, simulates the extracted netlists in ngspice at the specification's tt and ss corners, and writes the Liberty to `build/lib/` and the Verilog models, written from the tt Liberty, to `build/verilog/`. `make cells` and `make characterise` run the two steps alone. `doc/characterisation.rst` describes the runs and the run budget, and compares the inverter's input capacitance and leakage with a second calculation of each.
 
 The LEF in `lef/`, the Liberty in `lib/` and the Verilog in `verilog/` are committed. After a change to the generator or the characteriser, `make views` copies the rebuilt views there, and sign-off compares the committed views with the ones it rebuilds. `make clean` removes `build/`.
 
@@ -60,7 +60,7 @@ gd8_dffr_1, the rising-edge D flip-flop with asynchronous reset, exists as a sch
 signoff sim signoff/gd8.toml master hold mismatch --schematic
 ```
 
-In a CI run on two cores, the spec check ran the master and hold decks at their five corner points and the 30 mismatch samples at tt in 681 s, so `signoff sim` is best given a core for each run with `-j`. The posts need only the standard library of `python3`. `benches/studies/` holds the schematic studies behind the sizing, each run by hand with `benches/studies/run DECK`, and its README lists them.
+In a CI run on two cores (commit a8b9ca3), the spec check ran the master and hold decks at their five corner points and the 30 mismatch samples at tt in 658 s, so `signoff sim` is best given a core for each run with `-j`. The posts need only the standard library of `python3`. `benches/studies/` holds the schematic studies behind the sizing, each run by hand with `benches/studies/run DECK`, and its README lists them.
 
 ## Repository
 
