@@ -103,7 +103,7 @@ or the one operating point that holds every input state. The characteriser print
 processes and CPU seconds of every cell and corner, and fails when a cell's runs pass the
 budget in ``budget.py``.
 
-.. list-table:: Runs per corner, from ``make characterise``
+.. list-table:: Runs per corner, in the CI run of commit a8b9ca3 on 2 cores
    :header-rows: 1
    :widths: 25 15 15 20 25
 
@@ -116,28 +116,29 @@ budget in ``budget.py``.
      - 27
      - 28
      - 3
-     - 1.7 / 1.8
+     - 1.9 / 1.7
    * - gd8_tap_1
      - 1
      - 1
      - 1
-     - 0.3 / 0.2
+     - 0.4 / 0.4
    * - gd8_fill_1
      - 1
      - 1
      - 1
-     - 0.2 / 0.5
+     - 0.4 / 0.4
    * - gd8_fill_2
      - 1
      - 1
      - 1
-     - 0.3 / 0.3
+     - 0.3 / 0.4
 
-An extracted gd8_inv_1 costs about 0.06 CPU s per transient run, and an ngspice process
-about 0.25 s to start. The flip-flops have no extracted netlist yet. On its schematic, one
-5 by 5 clock-to-Q table of gd8_dffr_1 costs 0.68 CPU s a run at tt and 0.53 s at ss
-(``benches/studies/run_cost.py``), close to the 0.8 s that the plan assumes for an extracted
-flip-flop, so the plan's 3,600 runs for the twelve cells stay near 25 minutes on 2 cores.
+An ngspice process costs about 0.35 CPU s to start, which is nearly all of a physical
+cell's single operating point, and a transient run of the extracted gd8_inv_1 about 0.03 s
+beyond that. The flip-flops have no extracted netlist yet. On its schematic, one
+5 by 5 clock-to-Q table of gd8_dffr_1 costs 0.68 CPU s a run at tt and 0.53 s at ss, as
+``benches/studies/run_cost.py`` measured it at commit 93ff13e. That is close to the 0.8 s that
+the plan assumes for an extracted flip-flop, and the CI budget below is built on it.
 
 Second calculations
 -------------------
