@@ -116,6 +116,20 @@ def test_ngspice_error_fails_the_run(tmp_path):
         spice.run_ngspice(deck, tmp_path, "broken", models)
 
 
+def test_data_of_an_earlier_run_is_cleared(tmp_path):
+    models = spice.kit_models()
+    stale = tmp_path / "probe.0.txt"
+    stale.write_text("time v(a)\n0 0\n1e-9 1.2\n")
+    deck = "* probe\nva a 0 1\nra a 0 1k\n.control\nop\nquit\n.endc\n.end\n"
+    spice.run_ngspice(deck, tmp_path, "probe", models)
+    assert not stale.exists()
+
+
+def test_missing_kit_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.kit_models(str(tmp_path))
+
+
 def test_corners_come_from_the_specification(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n')

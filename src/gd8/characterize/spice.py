@@ -4,12 +4,15 @@ import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-KIT = "ihp-sg13g2"
+from gd8 import tech
+
+KIT = tech.DEFAULT_KIT
 
 # Same solver settings as signoff's re-simulation, so that both see the same waveforms.
 TRAN_OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
@@ -55,10 +58,10 @@ def read_corners(limits_path):
 
 
 def kit_models(pdk_root=None):
-    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise SimulationError("PDK_ROOT is not set")
-    models = Path(pdk_root) / KIT / "libs.tech" / "ngspice"
+    try:
+        models = tech.kit_root(KIT, pdk_root) / "libs.tech" / "ngspice"
+    except tech.TechError as error:
+        raise SimulationError(str(error)) from None
     if not (models / "models" / "cornerMOSlv.lib").is_file():
         raise SimulationError(f"{models}: the kit's ngspice models are missing")
     return models
@@ -98,7 +101,11 @@ def run_ngspice(deck_text, folder, name, models):
     decks side by side does so from separate processes.
     """
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+
+    # A run that stops early writes no data, so an old file left here would be read in its
+    # place. Start every process in an empty folder.
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(spiceinit(models))
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
