@@ -143,6 +143,9 @@ the plan assumes for an extracted flip-flop, and the CI budget below is built on
 Second calculations
 -------------------
 
+Both checks compare with the committed Liberty, which ``make characterise`` first wrote at
+commit 93ff13e and which every CI run since has rebuilt within the rebuilt check's 1%.
+
 **Input capacitance of gd8_inv_1.** The characteriser gives 3.16 fF at tt. A hand estimate
 from the extracted netlist (NMOS 0.74 / 0.13 um, PMOS 1.12 / 0.13 um, and the wiring
 capacitors on A) and the oxide thickness and overlap length of the kit's model cards:
@@ -166,19 +169,19 @@ capacitors on A) and the oxide thickness and overlap length of the kit's model c
 
 Cox is 15.4 fF/um2 for the NMOS and 17.5 fF/um2 for the PMOS (``toxo`` 2.24 and 1.97 nm),
 and Lov is 20.4 and 16.4 nm in an extracted device. The estimate is 26% above the
-simulation. It leaves the overlap regions' own depletion out and treats them as fixed
-capacitors, which is why it runs high, but it would show a factor of 2 either way.
+simulation. It treats the overlap regions as fixed capacitors and leaves their depletion
+out, which we expect to make it run high, and it would show a factor of 2 either way.
 
 **Leakage of gd8_inv_1.** ``benches/studies/inv_leakage_tt.sp`` sweeps A over 0 and 1.2 V
 in a DC analysis with the solver's defaults, a different analysis from the characteriser's
-operating point. It gives 37.48 pW with A low and 78.51 pW with A high, as the Liberty
+operating point. Run at commit 93ff13e, it gives 37.48 pW with A low and 78.51 pW with A high, as the Liberty
 does (37.48 and 78.51 pW).
 
 Against the kit
 ---------------
 
-gd8_inv_1 beside sg13g2_inv_1, both from their Liberty, interpolated at 50 ps of input slew
-and 10 fF of load:
+gd8_inv_1 beside sg13g2_inv_1, from our committed Liberty of commit 93ff13e and the kit's
+Liberty of the same corners, interpolated at 50 ps of input slew and 10 fF of load:
 
 .. list-table::
    :header-rows: 1
