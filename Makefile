@@ -3,6 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 KIT := $(PDK_ROOT)/ihp-sg13g2
+FLOW_HOME ?= /opt/orfs/flow
 
 PYTHON ?= python3
 VENV := build/venv
@@ -15,15 +16,23 @@ JOBS ?= $(shell nproc)
 GENERATOR := $(filter-out src/gd8/characterize/%,$(shell find src/gd8 -name '*.py' 2>/dev/null)) $(wildcard cells/*.spice)
 CHARACTERISER := $(wildcard src/gd8/characterize/*.py)
 CHARACTERISED_STAMP := build/.characterised
+BLOCK := build/block
+BLOCK_STAMP := $(BLOCK)/.routed
+BLOCK_SOURCES := $(wildcard block/*.py block/*.mk block/platform/*) $(wildcard lef/*.lef lib/*.lib)
 
-.PHONY: all cells characterise views picture case tap-corners bench-generator test clean kit
+.PHONY: all cells characterise block views picture case tap-corners bench-generator test rows clean kit flow
 .DELETE_ON_ERROR:
 
-all: kit $(CELLS_STAMP) $(CHARACTERISED_STAMP)
+all: kit $(CELLS_STAMP) $(CHARACTERISED_STAMP) $(BLOCK_STAMP)
 
 cells: kit $(CELLS_STAMP)
 
 characterise: kit $(CHARACTERISED_STAMP)
+
+flow:
+	@test -f "$(FLOW_HOME)/Makefile" || { \
+		echo "error: OpenROAD-flow-scripts not found at $(FLOW_HOME); set FLOW_HOME to its flow folder" >&2; \
+		exit 1; }
 
 kit:
 	@test -d "$(KIT)/libs.tech" || { \
@@ -42,6 +51,7 @@ $(VENV_STAMP): pyproject.toml
 # Cells
 $(CELLS_STAMP): $(VENV_STAMP) $(GENERATOR) Makefile | kit
 	PYTHONPATH=src $(VENV_PYTHON) -m gd8.build --jobs $(JOBS) --out build $(CELLS)
+	PYTHONPATH=src $(VENV_PYTHON) -m gd8.access --csv build/reports/pin_access.csv build/lef/gd8_*.lef
 	touch $@
 
 # Liberty and Verilog
@@ -51,12 +61,29 @@ $(CHARACTERISED_STAMP): $(CELLS_STAMP) $(CHARACTERISER) signoff/gd8.limits.toml 
 	PYTHONPATH=src $(VENV_PYTHON) -m gd8.characterize --jobs $(JOBS) $(CELLS)
 	touch $@
 
+# Routed block
+# The flow runs in build/block/flow from the committed LEF and Liberty and the GDS just
+# built. Its one seed is OR_SEED in block/config.mk.
+block: kit flow $(BLOCK_STAMP)
+
+$(BLOCK_STAMP): $(CELLS_STAMP) $(BLOCK_SOURCES) | kit flow
+	rm -rf $(BLOCK)
+	PYTHONPATH=src $(VENV_PYTHON) block/platform.py --out $(BLOCK)/platform --flow-home $(FLOW_HOME)
+	PYTHONPATH=src $(VENV_PYTHON) block/make_netlist.py --lib lib/gd8_tt_1p20V_25C.lib --out $(BLOCK)/design
+	env -u MAKEFLAGS -u MFLAGS $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+		FLOW_HOME=$(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK)/flow \
+		GD8_ROOT=$(CURDIR) GD8_BLOCK=$(CURDIR)/$(BLOCK) NUM_CORES=$(JOBS) > $(BLOCK)/flow.log 2>&1 || { \
+		tail -40 $(BLOCK)/flow.log >&2; exit 1; }
+	PYTHONPATH=src $(VENV_PYTHON) block/report.py --flow $(BLOCK)/flow
+	touch $@
+
 # Committed views
 views: $(CELLS_STAMP) $(CHARACTERISED_STAMP)
 	mkdir -p lef lib verilog
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp $(CELLS:%=build/verilog/%.v) verilog/
+	cp build/reports/pin_access.csv reports/
 
 # Layout picture for the template document
 picture: $(CELLS_STAMP)
@@ -91,8 +118,8 @@ tap-corners: $(CELLS_STAMP) $(TAP_CORNER_STAMP)
 	signoff run tests/cases/tap_corners.toml --only drc,lvs,lef,abutment
 
 # Tests and sign-off
-# Sign-off runs even when pytest or the abutment case fails, so that one run
-# reports all three. pytest exits 5 when it collects nothing, and we say so
+# Sign-off runs even when pytest, the abutment case or the own rows fail, so that one
+# run reports all four. pytest exits 5 when it collects nothing, and we say so
 # because the tests folder is never meant to be empty.
 test: kit $(VENV_STAMP)
 	@status=0; \
@@ -100,7 +127,18 @@ test: kit $(VENV_STAMP)
 		code=$$?; status=1; \
 		if [ $$code -eq 5 ]; then echo "error: pytest collected no tests" >&2; fi; }; \
 	$(MAKE) --no-print-directory tap-corners || status=1; \
+	$(MAKE) --no-print-directory rows || status=1; \
 	signoff run signoff/gd8.toml || status=1; \
+	exit $$status
+
+# Rows that signoff cannot judge
+# signoff refuses a command bench that does not read a cell's netlist, and the access
+# and block figures are geometry of the LEF and the routed layout. Until it can judge
+# them, these two commands print the figures and fail on a missed row of the limits.
+rows: kit $(VENV_STAMP)
+	@status=0; \
+	PYTHONPATH=src $(VENV_PYTHON) -m gd8.access --bench --limits signoff/gd8.limits.toml lef/gd8_*.lef || status=1; \
+	PYTHONPATH=src $(VENV_PYTHON) block/report.py --flow $(BLOCK)/flow --limits signoff/gd8.limits.toml || status=1; \
 	exit $$status
 
 clean:

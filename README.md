@@ -9,13 +9,15 @@ make
 make test
 ```
 
-`make` creates the Python environment in `build/venv` from `pyproject.toml` (again whenever that file changes) and then builds every cell from source, one process per cell and as many at once as the machine has cores (`JOBS=N` sets another number). Each cell may spend 120 units of CP-SAT's deterministic work, and the build prints the summed work of all cells. The generator writes the GDS to `build/gds/`, the LEF to `build/lef/` and one log per cell to `build/log/`. `make test` runs the pytest suite in `tests/`, then the abutment case below, then `signoff run signoff/gd8.toml`, and it fails when any of them fails.
+`make` creates the Python environment in `build/venv` from `pyproject.toml` (again whenever that file changes) and then builds every cell from source, one process per cell and as many at once as the machine has cores (`JOBS=N` sets another number). Each cell may spend 120 units of CP-SAT's deterministic work, and the build prints the summed work of all cells. The generator writes the GDS to `build/gds/`, the LEF to `build/lef/` and one log per cell to `build/log/`. `make test` runs the pytest suite in `tests/`, then the abutment case below, then `make rows`, then `signoff run signoff/gd8.toml`, and it fails when any of them fails.
 
-The kit is found through `PDK_ROOT`, the folder that holds `ihp-sg13g2` (`/opt/pdk` when the variable is unset), and `make` and `make test` stop with a message when the kit is not there. OpenROAD-flow-scripts is found through `FLOW_HOME`.
+The kit is found through `PDK_ROOT`, the folder that holds `ihp-sg13g2` (`/opt/pdk` when the variable is unset), and `make` and `make test` stop with a message when the kit is not there. OpenROAD-flow-scripts is found through `FLOW_HOME` (`/opt/orfs/flow` when the variable is unset).
 
 `make` then characterises the cells. It runs `signoff extract` on them, simulates the extracted netlists in ngspice at the specification's tt and ss corners, and writes the Liberty to `build/lib/` and the Verilog models, written from the tt Liberty, to `build/verilog/`. `make cells` and `make characterise` run the two steps alone. `doc/characterisation.rst` describes the runs and the run budget, and compares the inverter's input capacitance and leakage with a second calculation of each.
 
-The LEF in `lef/`, the Liberty in `lib/` and the Verilog in `verilog/` are committed. After a change to the generator or the characteriser, `make views` copies the rebuilt views there, and sign-off compares the committed views with the ones it rebuilds. `make clean` removes `build/`.
+Last, `make` places and routes the test block, described below. `make block` runs that step alone.
+
+The LEF in `lef/`, the Liberty in `lib/`, the Verilog in `verilog/` and the pin access table `reports/pin_access.csv` are committed. After a change to the generator or the characteriser, `make views` copies the rebuilt views there, and sign-off compares the committed views with the ones it rebuilds. `make clean` removes `build/`.
 
 `make tap-corners` is the abutment case. It builds three small generator cases from `tests/cases/` (inv_2, inv_4 and buf_4) into `build/cases/` and runs signoff's drawn checks on `tests/cases/tap_corners.toml`, whose library is wide enough that the abutment sample lays taps of two rows corner to corner across their VDD rail. It is short enough for CI, so `make test` runs it.
 
@@ -23,7 +25,13 @@ The LEF in `lef/`, the Liberty in `lib/` and the Verilog in `verilog/` are commi
 
 `make bench-generator` builds the library's logic cells, the cases in `tests/cases/` and the random gates in `tests/fixtures/`, each alone on one core, and writes `reports/generator.csv` with the width, work, rounds, wall time and result of each, and the commit. It took 71 minutes of wall time, summed over the builds in `reports/generator.csv`, and `BENCH_JOBS=N` runs N builds at once, each on a core of its own. The fixtures were copied unchanged from the plan's generator cases, and their README says how they were drawn.
 
-CI runs `.ci/run` from a fresh clone. It installs what is missing, then runs `make cells`, `make characterise` and `make test`, and prints the time of each stage.
+CI runs `.ci/run` from a fresh clone. It installs what is missing, then runs `make cells`, `make characterise`, `make block` and `make test`, and prints the time of each stage.
+
+## Routed block and pin access
+
+`make block` assembles the gd8 platform for OpenROAD-flow-scripts in `build/block/platform` and runs the flow from the structural netlist to GDS in `build/block/flow`, with the seed that `block/config.mk` fixes. The platform files of our own are in `block/platform/`. The kit's technology LEF and the flow's KLayout technology, layer map and RC files are copied beside them by `block/platform.py`, never into the repository. `block/make_netlist.py` writes the block's Verilog and SDC from the typical Liberty, and stops when the Liberty holds a logic cell that the block does not use yet. Today the block is 12 chains of 32 gd8_inv_1, with gd8_tap_1 and the fills placed by the flow. The library has no buffer yet, so the platform turns the flow's timing repair and clock tree steps into notes (`block/platform/resizer.tcl`). signoff's routed check runs the kit's DRC and LVS on the block.
+
+`python -m gd8.access` counts the reachable Metal2 access points of every signal pin from the LEF, for our cells and for the kit's sg13g2_inv_1 and sg13g2_dfrbp_1 read in place, and writes `reports/pin_access.csv`. `block/report.py` reads the flow's detailed route log and final DEF and prints the block's pins without access, route violations and largest distance to a tap. signoff does not accept these two as benches, because it wants every command bench to read a cell's netlist, so `make rows` runs both and fails when a row of the limits file is missed. `signoff/pending` keeps the four rows open with that reason. `doc/pin_access.rst` gives the definition and the figures.
 
 ## Tools the project needs
 
@@ -35,7 +43,8 @@ CI runs `.ci/run` from a fresh clone. It installs what is missing, then runs `ma
 | Magic | Extraction of the cells for re-simulation and comparison |
 | Netgen | LVS |
 | KLayout | The kit's DRC decks and looking at layouts |
-| OpenROAD | Placing and routing the test block, through OpenROAD-flow-scripts |
+| OpenROAD and OpenROAD-flow-scripts | Placing and routing the test block, and the pin access comparison |
+| Yosys | Reading the block's netlist in the flow |
 
 Python 3.11 or newer with `venv` is needed for the generator and the characteriser. `make` installs their packages from PyPI at pinned versions, klayout 0.30.12, liberty-parser 0.0.29, ortools 9.15.6755 and pytest 9.2.0. liberty-parser reads the Liberty back when the Verilog models are written and in the tests.
 
@@ -74,7 +83,8 @@ In a CI run on two cores (commit a8b9ca3), the spec check ran the master and hol
 | `verilog/` | committed Verilog models |
 | `benches/` | signoff bench decks and the scripts that read their tables |
 | `benches/studies/` | schematic studies of the flip-flop master and its sizing |
+| `block/` | block netlist and report scripts, flow configuration and the gd8 platform |
 | `signoff/` | sign-off configuration, locked limits and the `pending` list |
 | `doc/` | design notes in reStructuredText |
-| `reports/` | short committed reports, such as the generator benchmark |
+| `reports/` | short committed reports, the generator benchmark and the pin access table |
 | `tests/` | pytest tests, with `cases/` for inputs we write, `fixtures/` for files from elsewhere and `faults/` for planted faults |
