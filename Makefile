@@ -68,7 +68,7 @@ block: kit flow $(BLOCK_STAMP)
 
 $(BLOCK_STAMP): $(CELLS_STAMP) $(BLOCK_SOURCES) | kit flow
 	rm -rf $(BLOCK)
-	PYTHONPATH=src $(VENV_PYTHON) block/platform.py --out $(BLOCK)/platform --flow-home $(FLOW_HOME)
+	PYTHONPATH=src $(VENV_PYTHON) block/make_platform.py --out $(BLOCK)/platform --flow-home $(FLOW_HOME)
 	PYTHONPATH=src $(VENV_PYTHON) block/make_netlist.py --lib lib/gd8_tt_1p20V_25C.lib --out $(BLOCK)/design
 	env -u MAKEFLAGS -u MFLAGS $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
 		FLOW_HOME=$(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK)/flow \
@@ -85,9 +85,10 @@ views: $(CELLS_STAMP) $(CHARACTERISED_STAMP)
 	cp $(CELLS:%=build/verilog/%.v) verilog/
 	cp build/reports/pin_access.csv reports/
 
-# Layout picture for the template document
+# Layout pictures for the template and pin access documents
 picture: $(CELLS_STAMP)
 	PYTHONPATH=src $(VENV_PYTHON) -m gd8.picture build/gds/gd8_inv_1.gds doc/gd8_inv_1.png
+	PYTHONPATH=src $(VENV_PYTHON) -m gd8.picture --access lef/gd8_inv_1.lef build/gds/gd8_inv_1.gds doc/pin_access_inv_1.png
 
 # Generator case
 # A 13-device latch that takes minutes to route, so it stays out of CI.

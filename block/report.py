@@ -12,7 +12,7 @@ import re
 import sys
 from pathlib import Path
 
-from gd8 import rows as rowsmod, tech as techmod, template as templatemod
+from gd8 import access, rows as rowsmod, tech as techmod, template as templatemod
 
 DESIGN = "gd8_block"
 PLATFORM = "gd8"
@@ -92,19 +92,15 @@ def components(def_text, path="DEF"):
     return placed
 
 
-def macro_sizes(lef_text, path="LEF"):
-    sizes = {}
-    for name, body in re.findall(r"^MACRO\s+(\S+)\s*$(.*?)^END\s+\1\s*$", lef_text, re.M | re.S):
-        size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body, re.M)
-        if not size:
-            raise ReportError(f"{path}: macro {name} has no SIZE")
-        try:
-            sizes[name] = (float(size.group(1)), float(size.group(2)))
-        except ValueError:
-            raise ReportError(f"{path}: macro {name} has an unreadable SIZE") from None
-    if not sizes:
+def macro_sizes(path):
+    """(width, height) of every macro of a LEF file, in microns, read as access.py reads it."""
+    try:
+        cells = access.read_library(path)
+    except access.AccessError as error:
+        raise ReportError(str(error)) from None
+    if not cells:
         raise ReportError(f"{path}: no MACRO")
-    return sizes
+    return {name: (techmod.to_um(cell.width), techmod.to_um(cell.height)) for name, cell in cells.items()}
 
 
 def flipped(orientation):
@@ -195,7 +191,7 @@ def figures(flow):
     lef_path = flow.parent / "platform" / f"{PLATFORM}.lef"
     log_text = read(log_path, "detailed route log")
     placed = components(read(def_path, "final DEF"), def_path)
-    sizes = macro_sizes(read(lef_path, "platform LEF"), lef_path)
+    sizes = macro_sizes(lef_path)
     ties, site = tap_ties()
     per_well = {well: worst(bounds) for well, bounds in tap_distances(placed, sizes, ties, site).items()}
     distance, instance = worst(per_well.values())

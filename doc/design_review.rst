@@ -117,8 +117,10 @@ The plan is "gd8: an 8-track flip-flop library for IHP SG13G2", and the first re
      - medium
      - ``-distance 18``, and the block report measures the largest distance from any cell
        to a tap of each well (Routed block).
-     - ``block_taps`` and the routed block's DRC. Not built yet, pending as
-       ``gd8:spec:block_taps``.
+     - ``block/report.py`` measures 18.6 um on the routed block, and the planted fault
+       ``tap_distance_36`` must make it miss. signoff cannot judge the row, so it stands
+       as ``gd8:spec:block_taps`` with a ``tool:`` reason while ``make rows`` holds it
+       (Pin access and the routed block).
    * - R9
      - The P5 and C1 needed for a settled swing at ss load CLK several times more than the
        kit's flip-flop and widen the NMOS row past the area of sg13g2_dfrbp_1. A clock

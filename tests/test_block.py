@@ -66,7 +66,7 @@ def test_missing_log_fails(tmp_path):
 
 # taps
 def placed_case():
-    return report.components((CASES / "taps.def").read_text()), report.macro_sizes((CASES / "cells.lef").read_text())
+    return report.components((CASES / "taps.def").read_text()), report.macro_sizes(CASES / "cells.lef")
 
 
 def test_def_components():
@@ -115,7 +115,7 @@ def test_tap_distance_just_past_the_limit_fails():
     lines, met = rows.judge(LIMITS, "block", {"pins_without_access": 0, "route_violations": 0,
                                               "max_tap_distance_um": distance})
     assert not met
-    assert any("block_taps" in line and "MISSED" in line for line in lines)
+    assert "row block_taps missed: block.max_tap_distance_um = 20.005 against max 20" in lines
 
 
 def test_row_without_a_tap_fails():
@@ -140,13 +140,22 @@ def test_garbled_def_fails(old, new, message):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("  SIZE 1.44 BY 3.36 ;\n", "", "macro gd8_inv_1 has no SIZE"),
-    ("SIZE 1.44 BY", "SIZE 1.4a BY", "unreadable SIZE"),
+    ("  SIZE 1.44 BY 3.36 ;\n", "", "MACRO gd8_inv_1 has no SIZE"),
+    ("SIZE 1.44 BY", "SIZE 1.4a BY", "is not a number"),
+    ("END gd8_fill_1\nEND LIBRARY\n", "", "ends inside MACRO gd8_fill_1"),
 ])
-def test_garbled_lef_fails(old, new, message):
+def test_garbled_lef_fails(tmp_path, old, new, message):
     text = (CASES / "cells.lef").read_text()
+    assert old in text
+    garbled = tmp_path / "cells.lef"
+    garbled.write_text(text.replace(old, new))
     with pytest.raises(report.ReportError, match=message):
-        report.macro_sizes(text.replace(old, new))
+        report.macro_sizes(garbled)
+
+
+def test_missing_lef_fails(tmp_path):
+    with pytest.raises(report.ReportError, match="missing"):
+        report.macro_sizes(tmp_path / "gd8.lef")
 
 
 def test_unknown_master_fails():
@@ -165,7 +174,7 @@ def test_missing_flow_fails(tmp_path, capsys):
 def test_unmeasured_row_fails():
     lines, met = rows.judge(LIMITS, "block", {"pins_without_access": 0, "route_violations": 0})
     assert not met
-    assert any("block_taps" in line and "not measured" in line for line in lines)
+    assert "row block_taps missed: block.max_tap_distance_um was not measured" in lines
 
 
 def test_missing_limits_fail(tmp_path):
@@ -193,3 +202,32 @@ def test_garbled_liberty_fails(tmp_path):
         make_netlist.logic_cells(broken)
     with pytest.raises(make_netlist.NetlistError, match="missing"):
         make_netlist.logic_cells(tmp_path / "none.lib")
+
+
+# platform
+platform = load("make_platform")
+
+
+def test_merged_lef_puts_the_site_first():
+    text = platform.merged_lef(ROOT / "lef" / "gd8_site.lef", [ROOT / "lef" / "gd8_inv_1.lef"])
+    assert text.index("SITE gd8Site") < text.index("MACRO gd8_inv_1")
+    assert text.count("VERSION") == 1 and text.count("END LIBRARY") == 1
+
+
+def test_row_values_follow_the_template(tech, template):
+    text = platform.row_tcl(template)
+    assert "set gd8_rail_width 0.28" in text
+    assert "set gd8_vertical_offset 0.24" in text
+    assert "set gd8_metal1_pitch 0.42" in text
+
+
+def test_platform_without_the_flow_fails(tech, tmp_path):
+    with pytest.raises(platform.PlatformError, match="flow file is missing"):
+        platform.assemble(tmp_path / "platform", ROOT / "lef", tmp_path / "noflow", tech)
+
+
+def test_truncated_lef_is_refused(tmp_path):
+    cut = tmp_path / "gd8_inv_1.lef"
+    cut.write_text((ROOT / "lef" / "gd8_inv_1.lef").read_text().replace("END LIBRARY", ""))
+    with pytest.raises(platform.PlatformError, match="no END LIBRARY"):
+        platform.merged_lef(ROOT / "lef" / "gd8_site.lef", [cut])

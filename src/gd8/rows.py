@@ -33,12 +33,12 @@ def judge(limits, bench, figures):
         name = row["figure"].split(".", 1)[1]
         bounds = [f"{key} {row[key]:g}" for key in ("min", "max") if key in row]
         if name not in figures:
-            lines.append(f"row {row['name']}: {row['figure']} was not measured")
+            lines.append(f"row {row['name']} missed: {row['figure']} was not measured")
             met = False
             continue
         value = figures[name]
         ok = row.get("min", value) <= value <= row.get("max", value)
         met = met and ok
-        lines.append(f"row {row['name']}: {row['figure']} = {value:g} against {', '.join(bounds)}, "
-                     + ("met" if ok else "MISSED"))
+        verdict = "met" if ok else "missed"
+        lines.append(f"row {row['name']} {verdict}: {row['figure']} = {value:g} against {', '.join(bounds)}")
     return lines, met

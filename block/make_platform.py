@@ -31,7 +31,7 @@ def row_tcl(template):
         "gd8_vertical_offset": template.m2_offset,
         "gd8_rail_width": template.rail_width,
     }
-    lines = ["# written by block/platform.py from the row template"]
+    lines = ["# written by block/make_platform.py from the row template"]
     lines += [f"set {name} {techmod.to_um(value):g}" for name, value in values.items()]
     return "\n".join(lines) + "\n"
 
@@ -86,7 +86,7 @@ def assemble(out, lef_dir, flow_home, tech):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="block/platform.py")
+    parser = argparse.ArgumentParser(prog="block/make_platform.py")
     parser.add_argument("--out", default="build/block/platform")
     parser.add_argument("--lef", default="lef")
     parser.add_argument("--flow-home", default=os.environ.get("FLOW_HOME", ""))

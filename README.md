@@ -21,7 +21,7 @@ The LEF in `lef/`, the Liberty in `lib/`, the Verilog in `verilog/` and the pin 
 
 `make tap-corners` is the abutment case. It builds three small generator cases from `tests/cases/` (inv_2, inv_4 and buf_4) into `build/cases/` and runs signoff's drawn checks on `tests/cases/tap_corners.toml`, whose library is wide enough that the abutment sample lays taps of two rows corner to corner across their VDD rail. It is short enough for CI, so `make test` runs it.
 
-`make case` builds `tests/cases/latch_keeper.spice`, a 13-device latch with long-channel devices and an NMOS capacitor, and runs signoff's drawn checks on it. CI leaves it out, and `doc/generator.rst` gives its last result. `make picture` draws `doc/gd8_inv_1.png` again.
+`make case` builds `tests/cases/latch_keeper.spice`, a 13-device latch with long-channel devices and an NMOS capacitor, and runs signoff's drawn checks on it. CI leaves it out, and `doc/generator.rst` gives its last result. `make picture` draws `doc/gd8_inv_1.png` and `doc/pin_access_inv_1.png` again.
 
 `make bench-generator` builds the library's logic cells, the cases in `tests/cases/` and the random gates in `tests/fixtures/`, each alone on one core, and writes `reports/generator.csv` with the width, work, rounds, wall time and result of each, and the commit. It took 71 minutes of wall time, summed over the builds in `reports/generator.csv`, and `BENCH_JOBS=N` runs N builds at once, each on a core of its own. The fixtures were copied unchanged from the plan's generator cases, and their README says how they were drawn.
 
@@ -29,7 +29,7 @@ CI runs `.ci/run` from a fresh clone. It installs what is missing, then runs `ma
 
 ## Routed block and pin access
 
-`make block` assembles the gd8 platform for OpenROAD-flow-scripts in `build/block/platform` and runs the flow from the structural netlist to GDS in `build/block/flow`, with the seed that `block/config.mk` fixes. The platform files of our own are in `block/platform/`. The kit's technology LEF and the flow's KLayout technology, layer map and RC files are copied beside them by `block/platform.py`, never into the repository. `block/make_netlist.py` writes the block's Verilog and SDC from the typical Liberty, and stops when the Liberty holds a logic cell that the block does not use yet. Today the block is 12 chains of 32 gd8_inv_1, with gd8_tap_1 and the fills placed by the flow. The library has no buffer yet, so the platform turns the flow's timing repair and clock tree steps into notes (`block/platform/resizer.tcl`). signoff's routed check runs the kit's DRC and LVS on the block.
+`make block` assembles the gd8 platform for OpenROAD-flow-scripts in `build/block/platform` and runs the flow from the structural netlist to GDS in `build/block/flow`, with the seed that `block/config.mk` fixes. The platform files of our own are in `block/platform/`. The kit's technology LEF and the flow's KLayout technology, layer map and RC files are copied beside them by `block/make_platform.py`, never into the repository. `block/make_netlist.py` writes the block's Verilog and SDC from the typical Liberty, and stops when the Liberty holds a logic cell that the block does not use yet. Today the block is 12 chains of 32 gd8_inv_1, with gd8_tap_1 and the fills placed by the flow. The library has no buffer yet, so the platform turns the flow's timing repair and clock tree steps into notes (`block/platform/resizer.tcl`). signoff's routed check runs the kit's DRC and LVS on the block.
 
 `python -m gd8.access` counts the reachable Metal2 access points of every signal pin from the LEF, for our cells and for the kit's sg13g2_inv_1 and sg13g2_dfrbp_1 read in place, and writes `reports/pin_access.csv`. `block/report.py` reads the flow's detailed route log and final DEF and prints the block's pins without access, route violations and largest distance to a tap. signoff does not accept these two as benches, because it wants every command bench to read a cell's netlist, so `make rows` runs both and fails when a row of the limits file is missed. `signoff/pending` keeps the four rows open with that reason. `doc/pin_access.rst` gives the definition and the figures.
 
