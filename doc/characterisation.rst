@@ -233,7 +233,7 @@ CI budget
 ---------
 
 The plan's first table gave every CI stage a budget on 2 cores. We measured the stages in a
-run of ``.ci/run`` from a clean clone of commit a8b9ca3, pinned to two cores, and rebuilt
+run of ``.ci/run`` from a clean clone of commit 76a2772, pinned to two cores, and rebuilt
 the table from it. The characterise stage holds the extraction as well.
 
 .. list-table:: CI stages on 2 cores
@@ -246,32 +246,33 @@ the table from it. The characterise stage holds the extraction as well.
      - budget from now
    * - install
      - 3 min
-     - 54 s
+     - 49 s
      - 3 min
    * - build cells
      - 5 min
-     - 2 s
+     - 3 s
      - 5 min, for the flip-flops to come
    * - extract and characterise
      - 1 + 25 min
-     - 8 s, 60 runs in 5.8 CPU s
+     - 7 s, 60 runs in 5.4 CPU s
      - 22 min
    * - block
      - 6 min
-     - not built yet
+     - 79 s, 384 inverters
      - 6 min
    * - tests, signoff run and faults
      - 3 + 17 min
-     - 1041 s (pytest 92 s, spec 658 s, faults 81 s)
+     - 1386 s (pytest 73 s, spec 922 s, faults 174 s)
      - 24 min
    * - total
      - 60 min
-     - 1105 s
+     - 1524 s
      - 60 min
 
 The characterise budget comes from the measured costs. Twelve cells at two corners take
 about 3,600 runs, nearly all of them flip-flop runs. At the 0.68 CPU s per run that the
 gd8_dffr_1 schematic costs at tt, that is about 41 CPU minutes, or 20 minutes on 2 cores,
 and 22 minutes leaves a tenth for the wiring that extraction adds. The tests stage is
-already at 17 minutes with one flip-flop, most of it the spec check with its 30 mismatch
-samples, so it takes the 4 minutes that the characterise stage no longer needs.
+already at 23 minutes with one flip-flop, most of it the spec check with its 30 mismatch
+samples, so it takes the 4 minutes that the characterise stage no longer needs. The faults
+now rebuild the block once, for the tap fault, which costs about 90 s of it.

@@ -172,7 +172,7 @@ cell is cut into slices of one site and each slice is measured to the single tie
 nearest to its farthest corner, so the figure is never below the true distance from a
 diffusion to its tie.
 
-.. list-table:: Routed block (CI run of commit c4e6c8c)
+.. list-table:: Routed block (CI run of commit 76a2772)
    :header-rows: 1
    :widths: 40 20 40
 
@@ -193,7 +193,9 @@ diffusion to its tie.
      - 20 um (``block_taps``)
    * - kit DRC and LVS in signoff's routed check
      - no violation, 768 devices match
-     -
+     - clean
+
+The flow took 79 s of the CI run's block stage on two cores.
 
 The first iteration of detailed routing left one Metal2 short, which the next iteration
 cleared. The farthest cell from a tie is the first cell of an FS row. tapcell puts the
