@@ -351,6 +351,11 @@ def read_macro(reader):
 
 def read_library(path):
     """Every MACRO of a LEF file by name."""
+    return read_lef(path)[0]
+
+
+def read_lef(path):
+    """(macros by name, names of the SITEs) of a LEF file."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -359,7 +364,7 @@ def read_library(path):
     except (OSError, UnicodeDecodeError) as error:
         raise AccessError(f"{path}: LEF file cannot be read ({error})") from None
     reader = Reader(path, text)
-    cells = {}
+    cells, sites = {}, []
     while not reader.done():
         keyword = reader.next("the library")
         if keyword == "MACRO":
@@ -374,12 +379,13 @@ def read_library(path):
         elif keyword == "SITE":
             name = reader.next("a SITE")
             reader.skip(name, f"SITE {name}")
+            sites.append(name)
         elif keyword == "END":
             reader.close("LIBRARY", "the library")
             break
         else:
             reader.fail(f"unknown statement {keyword}")
-    return cells
+    return cells, sites
 
 
 def read_cell(path, name):
@@ -434,9 +440,9 @@ def library_cells(paths):
     """Every MACRO of our LEF files; a file without one must be the site's."""
     cells = {}
     for path in paths:
-        found = read_library(path)
+        found, sites = read_lef(path)
         if not found:
-            if re.search(r"^\s*SITE\s", Path(path).read_text(), re.M):
+            if sites:
                 continue
             raise AccessError(f"{path}: neither a MACRO nor a SITE in the file")
         for name, cell in found.items():
