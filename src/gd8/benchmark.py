@@ -24,6 +24,8 @@ CASES = ("tests/cases", ["inv_2", "inv_4", "buf_4", "gd8_cross_2", "latch_keeper
 FIXTURES = ("tests/fixtures", [
     "four_stack_inverter", "long_channel_oai", "long_channel_stack",
     "oai_buffered", "or3_stacked", "six_stack_nand",
+    "mixed_series_twelve", "wide_long_channel_stack", "wide_pullup_long_channel",
+    "dffr_master", "dffr_master_core", "dffr_sense",
 ])
 SETS = {"library": LIBRARY, "case": CASES, "fixture": FIXTURES}
 

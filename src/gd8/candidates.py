@@ -193,6 +193,9 @@ class Router:
         padded = set()
         tree = {found[0]}
         for terminal in found[1:]:
+            # an earlier path may already run through this terminal
+            if terminal in tree:
+                continue
             distance = {node: 0 for node in tree}
             previous = {}
             queue = [(0, repr(node), node) for node in tree]
