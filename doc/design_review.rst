@@ -381,3 +381,60 @@ changes to "Reset and set". gd8_dffr_1 was redesigned on its schematic against i
      - The placement of gd8_dffr_1 is 41 sites, reported in ``doc/master.rst`` and standing
        as ``gd8:spec:dffr_area``. The bound itself comes with the generator's routing room.
 
+
+Review of the flip-flop's placement facts
+-----------------------------------------
+
+A fifth review read the plan's paragraphs on split columns, single-finger columns,
+long-gate split columns and a gate-C column for C1 (Generator capacity for flip-flops)
+against the schematic and the kit's rule values, and ran the project's placer on them.
+The generator has no split columns yet, so E2 and E4 are covered only in part until it
+does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - Five split pairs were taken to give about 32 sites. The placer already nests a
+       single-finger column against its neighbours, so the five pairs placed as ordinary
+       columns at the longer of their lengths give 38 sites, and the placement stays about
+       ten sites over the 28 that the area row leaves for placement.
+     - high
+     - The width claims are the placer's own runs. The rest of the width must come from
+       the circuit, and ``dffr_area`` stays pending with its placed width until then.
+     - The "place:" line of ``python -m gd8.build gd8_dffr_1`` at 522b550, 24 columns at
+       19.68 um (41 sites), and ``gd8:spec:dffr_area`` on ``signoff/pending``. The width
+       bound printed beside it comes with the generator's routing room.
+   * - E2
+     - Pairing XD2P with C1 needs C1 as an NMOS-only column, while the gate-C column fills
+       both rows, so the two proposals exclude each other.
+     - low
+     - They are stated as alternatives, each with its placed width.
+     - ``tests/cases/dffr_gate_c.spice`` is gd8_dffr_1 with the gate-C column in place of
+       C1. The "place:" line of ``python -m gd8.build --cells-dir tests/cases dffr_gate_c``
+       at 522b550 gives 24 columns at 18.24 um (38 sites) against 41 for today's C1. The
+       split-pair alternative can be placed only once the placer offers split columns.
+   * - E3
+     - The gate-C column is not in inversion over the whole range of C. Its NMOS half
+       depletes below about 0.35 V, and at -40 C its PMOS half falls to 11 fF at 0.60 V.
+     - low
+     - The claim is limited to the settled excursion of C, and the C1 replica measures the
+       column by charge at ss as well as tt.
+     - The C1 replica in ``benches/master.sp`` measures the drawn C1 by charge between the
+       settled floor and top of C at tt and at ss, for the ``c1_sizing`` row. The drawn C1
+       is still the NMOS with its gate on VDD, so the replica follows the gate-C column only
+       when the schematic takes it.
+   * - E4
+     - Two gate pads side by side on one track of a long split gate short the two gates,
+       because each gate's end cap runs across the band at full finger widths.
+     - low
+     - The PMOS pad sits on track 4 and the NMOS pad on track 3, each Cnt.e clear of its
+       own band, and the rule that offers the pairing says so.
+     - Not covered yet. The generator draws no split column, so there is no long-gate
+       split column for the kit's DRC to judge until split columns are built.

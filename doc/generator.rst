@@ -80,7 +80,9 @@ would draw. The contact strips, rails and gate lines are fixed to their nets.
 
 A cell is routed in three steps.
 
-1. **Candidates.** Negotiated shortest paths route every net in turn. An element that
+1. **Candidates.** Negotiated shortest paths route every net in turn. A net grows as a
+   tree, each later terminal joined to it by the shortest path from anywhere on it, and
+   a terminal that an earlier path already runs through counts as joined. An element that
    another net uses, or that sits under a spacing rule from one, may still be taken at a
    price, which rises with each pass for every element still in dispute, for up to 40
    passes. A pin net adds spurs to two Via1 landings whose Metal2 stripe the other nets
@@ -161,7 +163,7 @@ Benchmark
 
 ``make bench-generator`` builds every case alone on one core and writes
 ``reports/generator.csv``. The figures below come from that file, written by
-``python -m gd8.benchmark --jobs 6`` on commit 8885f04, six builds at once, each pinned to
+``python -m gd8.benchmark --jobs 4`` on commit 522b550, four builds at once, each pinned to
 a core of its own. The earlier figures come from the same benchmark run on commit
 8aab0a5, the generator before route selection, in the same way. Work is CP-SAT's
 deterministic work for placement and routing together, and for a failed build the row
@@ -182,41 +184,41 @@ gives only its wall time.
      - 1.44 um
      - 1.44 um
      - 1.5, 6.5 s
-     - 0.0, 1.5 s
+     - 0.0, 2.0 s
    * - inv_2
      - 2
      - 1.92 um
      - 1.92 um
      - 0.2, 2.6 s
-     - 2.5, 17.9 s
+     - 2.5, 19.9 s
    * - inv_4
      - 2
      - 2.88 um
      - 2.88 um
      - 0.3, 4.6 s
-     - 0.0, 2.7 s
+     - 0.0, 2.9 s
    * - buf_4
      - 4
      - 3.36 um
      - 3.36 um
      - 2.5, 19.2 s
-     - 27.1, 173 s
+     - 27.1, 178 s
    * - gd8_cross_2
      - 4
      - 3.36 um
      - 3.36 um
      - 30.0, 136 s
-     - 20.1, 89.1 s
+     - 20.1, 95.4 s
    * - latch_keeper
      - 13
      - 10.08 um
      - 10.08 um
      - 60.5, 445 s
-     - 0.5, 8.2 s
+     - 0.5, 7.9 s
    * - dff_static
      - 26
      - no layout, 407 s
-     - no layout, 817 s
+     - no layout, 878 s
      -
      -
    * - four_stack_inverter
@@ -224,45 +226,92 @@ gives only its wall time.
      - no layout, 1062 s
      - 7.68 um
      -
-     - 80.3, 434 s
+     - 80.3, 453 s
    * - long_channel_oai
      - 6
      - no layout, 793 s
      - 8.64 um
      -
-     - 78.3, 432 s
+     - 78.3, 430 s
    * - long_channel_stack
      - 8
      - no layout, 1048 s
-     - no layout, 622 s
+     - no layout, 644 s
      -
      -
    * - oai_buffered
      - 12
      - no layout, 884 s
-     - no layout, 338 s
+     - no layout, 662 s
      -
      -
    * - or3_stacked
      - 16
      - no layout, stopped
-     - no layout, 621 s
+     - no layout, 773 s
      -
      -
    * - six_stack_nand
      - 12
      - no layout, stopped
-     - no layout, 689 s
+     - no layout, 708 s
+     -
+     -
+   * - mixed_series_twelve
+     - 12
+     - not built
+     - no layout, 544 s
+     -
+     -
+   * - wide_long_channel_stack
+     - 12
+     - not built
+     - 14.40 um
+     -
+     - 112.3, 730 s
+   * - wide_pullup_long_channel
+     - 10
+     - not built
+     - no layout, 612 s
+     -
+     -
+   * - dffr_master
+     - 11
+     - not built
+     - no layout, 643 s
+     -
+     -
+   * - dffr_master_core
+     - 10
+     - not built
+     - no layout, 734 s
+     -
+     -
+   * - dffr_sense
+     - 17
+     - not built
+     - no layout, 664 s
      -
      -
 
-Every cell that laid out before lays out now at the same width, and latch_keeper does in
-8 s where it took 7 min. Two fixtures lay out for the first time. The two earlier rows
+Every cell that laid out before route selection lays out now at the same width, and
+latch_keeper does in 8 s where it took 7 min. Two fixtures lay out for the first time. The two earlier rows
 marked stopped were cut short in our run, and the README of the fixtures gives 1196 s and
 968 s without a layout for them. inv_2, buf_4 and gd8_cross_2 are slower: negotiation
 leaves a clash in each, so they are routed in a window, and buf_4's window takes 27
 rounds of minimum-area cuts on its input. A profile of gd8_cross_2 put four to five seconds
 of wall time on each unit of work in these windows.
+
+Commit 522b550 mended the router's trees. Before it, a later terminal of a net that an
+earlier path already ran through was taken for unreachable, and the build reported "has
+no path at all" and opened the columns everywhere. Every cell that laid out at 8885f04
+has the same width and work at 522b550, and gd8_inv_1, inv_2, inv_4 and latch_keeper have
+byte-identical GDS. wide_long_channel_stack lays out for the first time, and signoff's
+drc, lvs, lef and abutment checks pass on it (``signoff run
+tests/cases/wide_long_channel_stack.toml --only drc,lvs,lef,abutment`` after the
+benchmark). The cells that still fail now spend their budget on windows instead of
+stopping early, so oai_buffered and or3_stacked take 662 s and 773 s where they took
+338 s and 621 s.
 
 Two builds each of latch_keeper, inv_2 and gd8_cross_2 with Python hash seeds 1 and 2
 gave byte-identical GDS and LEF. signoff's drc, lvs, lef and abutment checks pass on
@@ -290,20 +339,42 @@ build them, and the benchmark lists them as ``no layout``.
    * - ``long_channel_stack.spice``
      - 8
      - Folded stacks at L = 0.30 um. Negotiation leaves three or four clashes at each of
-       five widths, and no window around them finds a routing before the budget is spent.
+       four widths, and no window around them finds a routing before the budget is spent.
    * - ``oai_buffered.spice``
      - 12
-     - After the columns open, negotiation finds no path at all for the internal net Y,
-       and the windows find none in their work.
+     - Negotiation leaves four to six clashes at each of three widths, and no window
+       around them finds a routing before the budget is spent.
    * - ``six_stack_nand.spice``
      - 12
      - Six NMOS in series on two inputs. The gate contacts of A, B and the stack node s4
        cannot be mended within their nets, and the windows spend the budget.
    * - ``or3_stacked.spice``
      - 16
-     - A three-high PMOS stack beside a four-high one. Negotiation finds no path at all for
-       the internal net Y at the first three widths, and at the last two the windows find
-       no routing around the two clashes left.
+     - A three-high PMOS stack beside a four-high one. Negotiation leaves three or four
+       clashes at each of three widths, and no window around them finds a routing before
+       the budget is spent.
+   * - ``mixed_series_twelve.spice``
+     - 12
+     - Series stacks at L = 0.13 um in 6 columns at 4.32 um. One clash is left at each of
+       four widths, and the windows around it find no routing.
+   * - ``wide_pullup_long_channel.spice``
+     - 10
+     - Five PMOS of 1.5 um at L = 0.30 um, two of them in series, in 10 columns at
+       7.68 um. Four clashes are left at each of two widths, and the windows spend the
+       budget.
+   * - ``dffr_master.spice``
+     - 11
+     - The master of gd8_dffr_1, 10 columns at 9.60 um. Four to six clashes are left at
+       each of two widths, and the windows spend the budget.
+   * - ``dffr_master_core.spice``
+     - 10
+     - The master without C1 and at L = 0.13 um, 9 columns at 5.76 um. CLK has no legal
+       candidate at the first width, 12 to 14 clashes are left, and the windows spend the
+       budget.
+   * - ``dffr_sense.spice``
+     - 17
+     - The clock delay, sense stage and reset of gd8_dffr_1, 12 columns at 9.60 um. Eight
+       or nine clashes are left at each of two widths, and the windows spend the budget.
 
 Stacks of gates on one input at the least gate pitch leave no room for a contact on
 every gate, so these cells need poly routing between neighbouring gates of one net,

@@ -126,10 +126,12 @@ Placement
 ---------
 
 The placement that ``place.py`` finds for the schematic is 24 columns and 19.68 um, 41
-sites. It is the "place:" line of ``python -m gd8.build gd8_dffr_1``, whose routing then
-stops with "net C has no path at all". The area row allows 32 sites, the width of
-sg13g2_dfrbp_1's own layout, and the plan holds the placement to 28 so that routing may
-open four Metal2 pitches.
+sites. It is the "place:" line of ``python -m gd8.build gd8_dffr_1``. Its routing leaves
+54 clashes after negotiation at that width, no window around them finds a routing, and
+after the columns open twice the build stops with "work 120.08 is past the budget of 120
+units before routing", after 1050 s on one core at 522b550. The area row allows 32 sites,
+the width of sg13g2_dfrbp_1's own layout, and the plan holds the placement to 28 so that
+routing may open four Metal2 pitches.
 
 A column holds one PMOS and one NMOS finger that share a gate net and a length. Eleven of
 the 24 columns hold only one finger, because its gate net has no partner of the other

@@ -1,4 +1,6 @@
-"""Reading build logs for the generator benchmark."""
+"""The generator benchmark: reading build logs, and the list of fixtures it builds."""
+
+from pathlib import Path
 
 from gd8 import benchmark
 
@@ -24,3 +26,9 @@ def test_log_without_a_routing_is_no_layout():
 
     assert benchmark.read_log(truncated) is None
     assert benchmark.read_log("") is None
+
+
+def test_every_fixture_is_built():
+    root = Path(__file__).resolve().parent.parent
+    folder, names = benchmark.FIXTURES
+    assert sorted(names) == sorted(p.stem for p in (root / folder).glob("*.spice"))
