@@ -427,9 +427,9 @@ does.
      - The claim is limited to the settled excursion of C, and the C1 replica measures the
        column by charge at ss as well as tt.
      - The C1 replica in ``benches/master.sp`` measures the drawn C1 by charge between the
-       settled floor and top of C at tt and at ss, for the ``c1_sizing`` row. The drawn C1
-       is still the NMOS with its gate on VDD, so the replica follows the gate-C column only
-       when the schematic takes it.
+       settled floor and top of C in every run of the bench, at tt and at ss, and the
+       ``c1_sizing`` row judges it at tt. The drawn C1 is still the NMOS with its gate on
+       VDD, so the replica follows the gate-C column only when the schematic takes it.
    * - E4
      - Two gate pads side by side on one track of a long split gate short the two gates,
        because each gate's end cap runs across the band at full finger widths.
