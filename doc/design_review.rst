@@ -388,8 +388,8 @@ Review of the flip-flop's placement facts
 A fifth review read the plan's paragraphs on split columns, single-finger columns,
 long-gate split columns and a gate-C column for C1 (Generator capacity for flip-flops)
 against the schematic and the kit's rule values, and ran the project's placer on them.
-The generator has no split columns yet, so E2 and E4 are covered only in part until it
-does.
+The generator has no split columns yet, so E2 is covered only in part and E4 not at all
+until it does.
 
 .. list-table::
    :header-rows: 1

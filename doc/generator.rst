@@ -304,14 +304,15 @@ of wall time on each unit of work in these windows.
 
 Commit 522b550 mended the router's trees. Before it, a later terminal of a net that an
 earlier path already ran through was taken for unreachable, and the build reported "has
-no path at all" and opened the columns everywhere. Every cell that laid out at 8885f04
-has the same width and work at 522b550, and gd8_inv_1, inv_2, inv_4 and latch_keeper have
-byte-identical GDS. wide_long_channel_stack lays out for the first time, and signoff's
+no path at all" and opened the columns everywhere. Every cell that laid out in the
+benchmark run at 8885f04 has the same width and work in the run at 522b550, and gd8_inv_1,
+inv_2, inv_4 and latch_keeper give byte-identical GDS when built with the generator of
+92fcd3b and of 522b550. wide_long_channel_stack lays out for the first time, and signoff's
 drc, lvs, lef and abutment checks pass on it (``signoff run
 tests/cases/wide_long_channel_stack.toml --only drc,lvs,lef,abutment`` after the
 benchmark). The cells that still fail now spend their budget on windows instead of
 stopping early, so oai_buffered and or3_stacked take 662 s and 773 s where they took
-338 s and 621 s.
+338 s and 621 s in the run at 8885f04.
 
 Two builds each of latch_keeper, inv_2 and gd8_cross_2 with Python hash seeds 1 and 2
 gave byte-identical GDS and LEF. signoff's drc, lvs, lef and abutment checks pass on
