@@ -90,11 +90,39 @@ picture: $(CELLS_STAMP)
 	PYTHONPATH=src $(VENV_PYTHON) -m gd8.picture build/gds/gd8_inv_1.gds doc/gd8_inv_1.png
 	PYTHONPATH=src $(VENV_PYTHON) -m gd8.picture --access lef/gd8_inv_1.lef build/gds/gd8_inv_1.gds doc/pin_access_inv_1.png
 
-# Generator case
-# A 13-device latch that takes minutes to route, so it stays out of CI.
+# Generator cases
+# A case that tests/cases/misses lists may fail to build without failing the target, but
+# only when the generator ran to its summary, so that a crash is never taken for a miss.
+CASES := latch_keeper dff_static dffr_shaped dffr_gate_c mux2_tg
+CASE_MISSES := tests/cases/misses
+
 case: $(CELLS_STAMP)
-	PYTHONPATH=src $(VENV_PYTHON) -m gd8.build --out build/cases --cells-dir tests/cases latch_keeper
-	signoff run tests/cases/latch_keeper.toml --only drc,lvs,lef,abutment
+	@mkdir -p build/cases
+	@rm -f $(CASES:%=build/cases/gds/%.gds) $(CASES:%=build/cases/lef/%.lef)
+	PYTHONPATH=src $(VENV_PYTHON) -m gd8.build --jobs $(JOBS) --out build/cases --cells-dir tests/cases \
+		$(CASES) 2>&1 | tee build/cases/build.out
+	@passed=; listed=; failed=; finished=; \
+	if grep -q '^build: [0-9][0-9]* of [0-9][0-9]* cells' build/cases/build.out; then finished=yes; fi; \
+	for case in $(CASES); do \
+		reason=$$(awk -v name=$$case '$$1 == name { sub(/^[^ \t]+[ \t]+/, ""); print; exit }' $(CASE_MISSES)); \
+		if [ -f build/cases/gds/$$case.gds ] && [ -f build/cases/lef/$$case.lef ]; then \
+			if [ -n "$$reason" ]; then echo "case $$case: lays out now, so its row in $(CASE_MISSES) can go"; fi; \
+			if signoff run tests/cases/$$case.toml --only drc,lvs,lef,abutment; then \
+				passed="$$passed $$case"; \
+			else \
+				echo "case $$case: signoff failed" >&2; failed="$$failed $$case"; \
+			fi; \
+		elif [ -n "$$reason" ] && [ -n "$$finished" ]; then \
+			echo "case $$case: listed miss, $$reason"; listed="$$listed $$case"; \
+		else \
+			echo "case $$case: no layout, and $(CASE_MISSES) does not list it or the generator stopped short" >&2; \
+			failed="$$failed $$case"; \
+		fi; \
+	done; \
+	echo "cases built and passed:$${passed:- none}"; \
+	echo "listed misses:$${listed:- none}"; \
+	echo "failures:$${failed:- none}"; \
+	[ -z "$$failed" ]
 
 # Generator benchmark
 # Builds the library's logic cells, the cases and the fixtures, each alone on one core,

@@ -268,9 +268,8 @@ Generator review
 ----------------
 
 A third review read the plan's section "Generator capacity for flip-flops" against the
-kit's rule values. The route selection and parallel builds answer G1 and G4 below, and
-``doc/generator.rst`` describes them. G2 and G3, on the width bound and split columns,
-come with the routing room that the generator gains next.
+kit's rule values. The route selection and parallel builds answer G1 and G4 below, the
+width bound and split columns answer G2 and G3, and ``doc/generator.rst`` describes them.
 
 .. list-table::
    :header-rows: 1
@@ -296,6 +295,32 @@ come with the routing room that the generator gains next.
        gd8_inv_1 from its LEF and GDS, and ``tests/test_access.py`` holds the definition
        at each rule. The ``pin_access`` row waits for the access bench and stands on
        ``signoff/pending`` as ``gd8:spec:pin_access``.
+   * - G2
+     - At the studies' sizing the NMOS row of gd8_dffr_1 alone needs 33 sites before any
+       routing room, because C1 folds into six fingers, N1 to N3 into two each, and every
+       junction on C or the tail needs contacts. Nothing said so before a routing had
+       been tried for minutes.
+     - high
+     - ``place.width_bound`` gives a lower bound on the width from the folding and the
+       placement's gap tables alone, without the solver, and the build prints it first
+       and again beside the width reached. In gd8_dffr_1 the pair and N3 are drawn at
+       0.5 um and C1 as one finger of 0.77 um at L = 2.5 um, so each takes one finger.
+     - ``tests/test_bound.py`` computes the bound of ``tests/cases/dffr_shaped.spice``
+       with the solver refused, and holds it at or under a placement of that case and
+       under the proven placements of three smaller cases. The build of gd8_dffr_1 prints
+       the bound and the placed width, and ``dffr_area`` stays on ``signoff/pending``.
+   * - G3
+     - A split column cannot hold two gate contacts at full finger widths. Only tracks 3
+       and 4 keep Cnt.e from both bands, and two pads there are closer than Gat.b.
+     - medium
+     - Placement offers a split column only where ``place.split_pads`` finds a pair of
+       tracks for the two contacts by Cnt.e, Gat.d and Gat.b, which is a PMOS finger of at
+       most 0.77 um (pad on track 5) or an NMOS finger of at most 0.35 um (pad on track 2).
+       A contact borrowed through poly from a neighbouring gate is not offered yet.
+     - ``tests/test_split_column.py`` checks both limits in the model, draws a split
+       column at 0.77 um and at 0.78 um with the contacts on tracks 5 and 3, and runs
+       signoff's DRC on them. The first is clean, and the second fails Gat.d and Cnt.e at
+       its PMOS contact.
    * - G4
      - The build stage cannot hold six flip-flops when a 13-device latch takes minutes to
        route and cells build one after another.

@@ -59,11 +59,61 @@ Gat.b and Gat.d. The first solve minimises the cell width, and the second keeps 
 width and minimises the summed horizontal span of every net. The cell is then rounded
 up to whole sites and centred.
 
-Placement does not look ahead to routing. When the routing finds no layout, the build
-opens the columns by one Metal2 pitch at each junction inside the spans where the
-routing's faults were, and routes again, up to four times. A junction that a bare shared
-diffusion holds together never opens. Where the routing cannot say where its faults
-are, or no junction lies in them, every junction opens.
+Split columns
+~~~~~~~~~~~~~
+
+A split column holds a PMOS and an NMOS finger on different gates, with the poly cut
+between the two bands, so that two single-finger columns share one place in the row.
+Both gate contacts must then sit in the band between the diffusions, each Cnt.e and Gat.d
+clear of both bands, and the P gate's poly, run down to its contact, must keep Gat.b from
+the N gate's poly, run up to its own. ``place.split_pads`` finds the pairs of tracks where
+that holds. With the NMOS finger at its full 0.77 um, a PMOS finger of 0.77 um takes its
+contact on track 5 and the NMOS one on track 3, and a finger of 0.78 um has no pair. With
+the PMOS finger at its full 1.19 um, an NMOS finger of 0.35 um takes its contact on
+track 2, and one of 0.36 um has no pair. Every single-finger PMOS column is offered
+beside every single-finger NMOS column where a pair exists. The placement model holds
+each single column and each split column on offer as an optional node of the circuit,
+and exactly one node of each single column's group is placed.
+
+``tests/test_split_column.py`` draws one split column at each side of the PMOS limit,
+with the contacts on tracks 5 and 3, and runs signoff's DRC on both. The one at 0.77 um is
+clean, and the one at 0.78 um fails Gat.d and Cnt.e at its PMOS contact.
+
+Width bound
+~~~~~~~~~~~
+
+Before any solve the build prints a lower bound on the cell's width, and at the end the
+width reached beside it. The bound takes the largest of two estimates from the same gap
+tables that the placement uses. Each row alone holds the same fingers however the columns
+pair, and its fingers and its two ends form a cycle, so the least assignment of a
+successor to every finger (the Hungarian method) bounds the row. Over whole columns, every
+column but the last pays at least its cheapest gap to any column that may follow it, and
+a split column pays half of that for each of its two fingers. Neither estimate calls the
+solver, and both take well under a second.
+
+Routing demand
+~~~~~~~~~~~~~~
+
+The span stage also counts, for the gap right of each column, the nets whose span
+reaches both sides of it. It sets that against the Metal1 tracks that the column's contact
+strips leave free, with one track given back for each strip's own net, and every net over
+that count weighs as much as two Metal2 pitches of span. The bound is soft, so that it
+moves columns at the least width and never makes the placement fail. A span stage that
+finds no solution within its work keeps the order of the width stage.
+
+Spreading and the second placement
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When the routing finds no layout, the build opens the columns by one Metal2 pitch at each
+junction inside the spans where the routing's faults were, and routes again, up to four
+times. A junction that a bare shared diffusion holds together never opens. Where the
+routing cannot say where its faults are, or no junction lies in them, every junction
+opens.
+
+A placement with split columns is narrower but leaves less room between the diffusions.
+It may spend half of the work left after placement and is spread once, and where it still
+finds no routing the build places the cell again without split columns and routes that
+with the rest of the budget.
 
 Routing
 -------
@@ -71,8 +121,18 @@ Routing
 The router works on a grid of elements. Metal1 nodes sit on the seven tracks at every
 contact column, every gate contact position and every Metal2 track. Metal1 edges join
 neighbouring nodes along a track, and up contact columns and Metal2 tracks, down to VSS
-and up to VDD. Via1 and Metal2 edges sit on the Metal2 tracks, and each gate has a
-choice of poly contacts. On tracks 2 to 6, every Metal2 track carries a Via1 landing, the
+and up to VDD. At a gate contact's column a vertical Metal1 edge is offered wherever it
+keeps M1.b from every contact strip, which in practice is the band between the
+diffusions. Via1 and vertical Metal2 edges sit on the Metal2 tracks, and horizontal Metal2
+joins two neighbouring Metal2 tracks on any Metal1 track, one pitch long, at five times
+its length in cost. Each gate has a choice of poly contacts.
+
+Poly jumpers join two gates of one net that are neighbours along the row, with no other
+gate between them. A jumper runs on a Metal1 track between the two gate centres, as tall
+as a gate pad, so that it also fills the Gat.b notch between the pads of two such gates,
+and a gate line that stops short of it is carried on to it. It keeps Gat.d from every
+diffusion and Gat.b from every other gate. A gate that a jumper reaches may go without a
+contact of its own, and a path may pass a gate only along jumpers. On tracks 2 to 6, every Metal2 track carries a Via1 landing, the
 Metal1 that a Via1 needs with the kit's enclosures, which pin nets take as access spurs.
 Beside a landing, a track edge as tall as the landing fills the notch that a plain wire
 would leave against a contact column of its own net. Each element carries the shapes it

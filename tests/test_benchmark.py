@@ -28,6 +28,14 @@ def test_log_without_a_routing_is_no_layout():
     assert benchmark.read_log("") is None
 
 
+def test_log_gives_bound_and_placed_width():
+    text = "place: width bound 1.44 um, 3 sites\n" + LOG + "place: spread to 1.92 um\n"
+
+    assert benchmark.read_widths(text) == (1.44, 1.44)
+    assert benchmark.read_widths(LOG) == (None, 1.44)
+    assert benchmark.read_widths("place: width bound x um\n") == (None, None)
+
+
 def test_every_fixture_is_built():
     root = Path(__file__).resolve().parent.parent
     folder, names = benchmark.FIXTURES

@@ -2,7 +2,7 @@
 
 import pytest
 
-from gd8 import netlist
+from gd8 import build, netlist
 from gd8.netlist import NetlistError
 
 INVERTER = """\
@@ -56,6 +56,28 @@ def test_schematic_faults(tmp_path, old, new, message):
 
     with pytest.raises(NetlistError, match=message):
         netlist.read(path)
+
+
+def test_pininfo_gives_directions(tmp_path):
+    text = INVERTER.replace("VSS\n", "VSS\n*.PININFO A:O Y:I VDD:B VSS:B\n", 1)
+    cell = netlist.read(schematic(tmp_path, text), "gd8_test_1")
+
+    assert build.directions(cell) == {"A": "OUTPUT", "Y": "INPUT"}
+
+
+def test_directions_without_pininfo(tmp_path):
+    cell = netlist.read(schematic(tmp_path, INVERTER), "gd8_test_1")
+
+    assert build.directions(cell) == {"A": "INPUT", "Y": "OUTPUT"}
+
+
+@pytest.mark.parametrize("info, message", [("A:X", "pin direction"), ("Z:I", "not ports")],
+                         ids=["unknown letter", "unknown port"])
+def test_pininfo_faults(tmp_path, info, message):
+    text = INVERTER.replace("VSS\n", f"VSS\n*.PININFO {info}\n", 1)
+
+    with pytest.raises(NetlistError, match=message):
+        netlist.read(schematic(tmp_path, text))
 
 
 # folding

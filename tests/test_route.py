@@ -94,13 +94,14 @@ def walled(tech, template, wall_tracks):
     return devices.Geometry(width=width, strips=strips)
 
 
-def test_walled_net_raises(tech, template):
+def test_walled_net_crosses_on_metal2(tech, template):
     # B's two strips overlap on track 4, so Metal1 of B runs from track 1 to
     # track 7 and A has no Metal1 track left to cross it on.
     geometry = walled(tech, template, ([1, 2, 3, 4], [4, 5, 6, 7]))
 
-    with pytest.raises(RoutingError):
-        route.route(geometry, tech, template, ["A", "B"], work_limit=WORK, log=quiet)
+    result = route.route(geometry, tech, template, ["A", "B"], work_limit=WORK, log=quiet)
+
+    assert any(element.key[0] == "h2" and net == "A" for element, net in result.used)
 
 
 def test_low_wall_routes(tech, template):

@@ -16,11 +16,13 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-FIELDS = ("cell", "set", "devices", "width_um", "sites", "work", "rounds", "wall_s", "result", "commit")
+FIELDS = ("cell", "set", "devices", "bound_um", "placed_um", "width_um", "sites", "work", "rounds", "wall_s", "result",
+          "commit")
 SITE_UM = 0.48
 
 LIBRARY = ("cells", ["gd8_inv_1"])
-CASES = ("tests/cases", ["inv_2", "inv_4", "buf_4", "gd8_cross_2", "latch_keeper", "dff_static"])
+CASES = ("tests/cases", ["inv_2", "inv_4", "buf_4", "gd8_cross_2", "latch_keeper", "dff_static", "mux2_tg",
+                         "dffr_shaped", "dffr_gate_c"])
 FIXTURES = ("tests/fixtures", [
     "four_stack_inverter", "long_channel_oai", "long_channel_stack",
     "oai_buffered", "or3_stacked", "six_stack_nand",
@@ -72,6 +74,19 @@ def read_log(text):
     return width, work if total is None else total, rounds
 
 
+def read_widths(text):
+    """The width bound and the placed width from a build log, each None where the log has none."""
+    bound = placed = None
+    for line in text.splitlines():
+        found = re.match(r"place: width bound ([\d.]+) um", line)
+        if found:
+            bound = float(found.group(1))
+        found = re.match(r"place: \d+ columns, width ([\d.]+) um", line)
+        if found:
+            placed = float(found.group(1))
+    return bound, placed
+
+
 def commit_name(root):
     head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root, capture_output=True, text=True)
     if head.returncode:
@@ -98,11 +113,14 @@ def build_one(name, folder, label, out, core, commit):
     )
     wall = time.monotonic() - start
     log_path = run_folder / "log" / f"{name}.log"
-    summary = read_log(log_path.read_text()) if log_path.exists() else None
+    text = log_path.read_text() if log_path.exists() else ""
+    summary = read_log(text)
+    bound, placed = read_widths(text)
     built = finished.returncode == 0 and summary is not None
     row = {
         "cell": name, "set": label, "devices": count_devices(spice), "wall_s": f"{wall:.1f}",
         "commit": commit, "result": "layout" if built else "no layout",
+        "bound_um": "" if bound is None else f"{bound:.2f}", "placed_um": "" if placed is None else f"{placed:.2f}",
         "width_um": "", "sites": "", "work": "", "rounds": "",
     }
     if summary is not None:

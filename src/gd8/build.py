@@ -16,6 +16,7 @@ ROW_CELLS = {
 FILL_SITES = {"gd8_fill_1": 1, "gd8_fill_2": 2}
 PLACE_WORK = 10.0
 SPREAD_STEPS = 4
+SPLIT_SPREAD_STEPS = 1
 SEED = 1
 
 # Solver work, in CP-SAT's deterministic units, that one cell may spend on placement and
@@ -29,10 +30,13 @@ class BuildError(Exception):
 
 
 def directions(cell):
-    """Ports on a gate only are inputs; ports on a source or drain are outputs."""
+    """Ports on a gate only are inputs and ports on a source or drain outputs, unless *.PININFO says otherwise."""
     result = {}
     for port in cell.ports:
         if port in netlist.SUPPLIES:
+            continue
+        if port in cell.directions:
+            result[port] = cell.directions[port]
             continue
         on_diffusion = any(port in (d.source, d.drain) for d in cell.devices)
         on_gate = any(port == d.gate for d in cell.devices)
@@ -52,9 +56,14 @@ def build_cell(name, out, tech, template, cells_dir="cells", budget=WORK_BUDGET)
         stale.unlink(missing_ok=True)
     log_lines = []
     spent = 0.0
+    log_path = out / "log" / f"{name}.log"
+    log_path.write_text("")
 
+    # Each line goes to the log as it comes, so that a build stopped midway still leaves one.
     def log(text):
         log_lines.append(text)
+        with log_path.open("a") as stream:
+            stream.write(text + "\n")
 
     def left(stage):
         if spent >= budget:
@@ -74,32 +83,50 @@ def build_cell(name, out, tech, template, cells_dir="cells", budget=WORK_BUDGET)
             if not cell.devices:
                 raise BuildError(f"{name}: a logic cell needs devices")
             columns = netlist.columns(cell, template)
-            placement = place.place(columns, cell.ports, tech, template, work_limit=min(PLACE_WORK, left("placement")),
-                                    seed=SEED, log=log)
-            spent += placement.work
-            log(f"place: {len(columns)} columns, width {placement.width * techmod.UNIT_NM / 1000:.2f} um, {placement.status}")
-            # spread the columns one Metal2 pitch at a time while the routing finds no layout
-            # Where routing finds nothing, the gaps around its faults open one Metal2 pitch at
-            # a time, or all gaps where it cannot say where the faults are.
-            wider = placement
-            for attempt in range(SPREAD_STEPS + 1):
-                geometry = devices.build(wider, tech, template)
-                try:
-                    routing = route.route(
-                        geometry, tech, template, cell.ports, work_limit=left("routing"), seed=SEED, log=log
-                    )
-                    spent += routing.work
+            bound = place.width_bound(columns, cell.ports, tech, template)
+            bound_sites = -(-bound // template.site_width)
+            log(f"place: width bound {bound_sites * template.site_width * techmod.UNIT_NM / 1000:.2f} um, {bound_sites} sites")
+            # A placement with split columns is narrower but leaves less room between the
+            # diffusions, so where it does not route after one spread, the ordinary one is tried.
+            for split in (True, False):
+                placement = place.place(columns, cell.ports, tech, template,
+                                        work_limit=min(PLACE_WORK, left("placement")), seed=SEED, log=log, split=split)
+                spent += placement.work
+                log(f"place: {len(placement.columns)} columns, width "
+                    f"{placement.width * techmod.UNIT_NM / 1000:.2f} um, {placement.status}")
+                splits = any(p.column.split for p in placement.columns)
+                steps = SPLIT_SPREAD_STEPS if splits else SPREAD_STEPS
+                # the split placement may spend half of what is left, so that the ordinary one has the rest
+                share = spent + left("routing") / 2 if splits else budget
+
+                # Where routing finds nothing, the gaps around its faults open one Metal2 pitch at
+                # a time, or all gaps where it cannot say where the faults are.
+                wider = placement
+                routing = None
+                for attempt in range(steps + 1):
+                    geometry = devices.build(wider, tech, template)
+                    try:
+                        routing = route.route(
+                            geometry, tech, template, cell.ports, work_limit=min(left("routing"), share - spent),
+                            seed=SEED, log=log
+                        )
+                        spent += routing.work
+                        break
+                    except route.RoutingError as error:
+                        spent += error.work
+                        if attempt == steps or (splits and spent >= share):
+                            if not splits:
+                                raise
+                            log(f"route: {error}; placing again without split columns")
+                            break
+                        opened = place.spread(wider, template.m2_pitch, template, error.spans)
+                        if opened.width == wider.width and error.spans is not None:
+                            opened = place.spread(wider, template.m2_pitch, template)
+                        wider = opened
+                        where = "around the faults" if error.spans else "everywhere"
+                        log(f"route: {error}; opening the columns by a Metal2 pitch {where}")
+                if routing is not None:
                     break
-                except route.RoutingError as error:
-                    spent += error.work
-                    if attempt == SPREAD_STEPS:
-                        raise
-                    opened = place.spread(wider, template.m2_pitch, template, error.spans)
-                    if opened.width == wider.width and error.spans is not None:
-                        opened = place.spread(wider, template.m2_pitch, template)
-                    wider = opened
-                    where = "around the faults" if error.spans else "everywhere"
-                    log(f"route: {error}; opening the columns by a Metal2 pitch {where}")
             if attempt:
                 log(f"place: spread to {wider.width * techmod.UNIT_NM / 1000:.2f} um")
             log(
@@ -109,13 +136,15 @@ def build_cell(name, out, tech, template, cells_dir="cells", budget=WORK_BUDGET)
             draw.logic_cell(name, tech, template, geometry, routing, cell.ports, gds_path)
         text = lef.macro(gds_path, name, cell.ports, directions(cell), tech, template, cell_class)
         lef.write(lef_path, text)
+        if kind == "logic":
+            log(f"build: {name}, width {wider.width * techmod.UNIT_NM / 1000:.2f} um against the bound of "
+                f"{bound_sites * template.site_width * techmod.UNIT_NM / 1000:.2f} um")
         log(f"build: {name}, work {spent:.2f} of {budget:g} units")
-    except BaseException:
+    except BaseException as error:
+        log(f"build: failed, {error}")
         for stale in (gds_path, lef_path):
             stale.unlink(missing_ok=True)
         raise
-    finally:
-        (out / "log" / f"{name}.log").write_text("\n".join(log_lines) + "\n")
     return log_lines, spent
 
 

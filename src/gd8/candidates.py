@@ -206,12 +206,18 @@ class Router:
                     break
                 if total > distance.get(node, float("inf")):
                     continue
-                if node[0] == "gate" and (node in padded or node != found[0]):
-                    continue
+                # A gate takes one contact, and a path may pass a gate only along poly jumpers.
+                pad_open = True
+                if node[0] == "gate":
+                    arrived = previous.get(node)
+                    pad_open = node not in padded and (arrived is None or elements[arrived[1]].key[0] != "pad")
                 for neighbour, index in self.arcs.get(node, []):
                     if not open_to(index, neighbour):
                         continue
-                    if neighbour[0] == "gate" and neighbour != terminal:
+                    jumper = elements[index].key[0] == "jump"
+                    if node[0] == "gate" and not jumper and not pad_open:
+                        continue
+                    if neighbour[0] == "gate" and neighbour != terminal and not jumper:
                         continue
                     step = total + cost(index, neighbour)
                     if step < distance.get(neighbour, float("inf")):

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from gd8.place import KINDS
+KINDS = ("n", "p")
 
 
 @dataclass
@@ -71,27 +71,27 @@ def build(placement, tech, template):
     gate_endcap = tech.rule("Gat.c")
     columns = placement.columns
 
-    for index, placed in enumerate(columns):
-        rows = tuple(k for k in KINDS if placed.finger(k) is not None)
-        spans = [band(k, placed.finger(k).width, template) for k in rows]
-        geometry.gates.append(
-            Gate(
-                index=index,
-                net=placed.column.gate,
-                x=placed.x,
-                length=placed.column.length,
-                low=min(s[0] for s in spans) - gate_endcap,
-                high=max(s[1] for s in spans) + gate_endcap,
-                rows=rows,
+    for placed in columns:
+        for rows, net, length in placed.column.gates():
+            spans = [band(k, placed.finger(k).width, template) for k in rows]
+            geometry.gates.append(
+                Gate(
+                    index=len(geometry.gates),
+                    net=net,
+                    x=placed.x,
+                    length=length,
+                    low=min(s[0] for s in spans) - gate_endcap,
+                    high=max(s[1] for s in spans) + gate_endcap,
+                    rows=rows,
+                )
             )
-        )
 
     for kind in KINDS:
         row = [(i, p) for i, p in enumerate(columns) if p.finger(kind) is not None]
         for position, (index, placed) in enumerate(row):
             finger = placed.finger(kind)
             low, high = band(kind, finger.width, template)
-            half = placed.column.length // 2
+            half = finger.length // 2
             left_edge, right_edge = placed.x - half, placed.x + half
 
             # left side
@@ -103,7 +103,7 @@ def build(placement, tech, template):
             )
             if shared_left:
                 other = previous[1]
-                other_edge = other.x + other.column.length // 2
+                other_edge = other.x + other.finger(kind).length // 2
                 if finger.width <= other.finger(kind).width:
                     activ_left = other_edge
                 else:
@@ -121,7 +121,7 @@ def build(placement, tech, template):
             )
             if shared_right:
                 other = following[1]
-                other_edge = other.x - other.column.length // 2
+                other_edge = other.x - other.finger(kind).length // 2
                 if finger.width <= other.finger(kind).width:
                     activ_right = other_edge
                 else:

@@ -25,6 +25,8 @@ AREA_RULES = {"Metal1": "M1.d", "Metal2": "M2.d"}
 
 VIA_COST = 150
 METAL2_FACTOR = 3
+# Horizontal Metal2 costs more than vertical, so that it is taken only where it buys room
+ACROSS_FACTOR = 5
 OFFSET_PAD_COST = 5
 LAND_COST = 20
 
@@ -78,6 +80,10 @@ def gap_box(a, b):
     return (x0, y0, x1, y1)
 
 
+def covers(rect, box):
+    return rect[0] <= box[0] and rect[2] >= box[2] and rect[1] <= box[1] and rect[3] >= box[3]
+
+
 def relation(first, second, spacing):
     """'touch' when the two may merge into one net, or ('apart', layer, gap boxes), or None."""
     touching = False
@@ -93,9 +99,13 @@ def relation(first, second, spacing):
                 if touch:
                     touching = True
                 elif gap < limit:
+                    # a gap that another shape of the pair fills is no gap
+                    box = gap_box(a, b)
+                    if any(covers(r, box) for r in rects + other):
+                        continue
                     apart = apart or (layer, [])
                     if layer == apart[0]:
-                        apart[1].append(gap_box(a, b))
+                        apart[1].append(box)
     if apart:
         return ("apart",) + apart
     return ("touch",) if touching else None
@@ -179,15 +189,23 @@ class Grid:
                                      cost=b - a + 1))
 
         # Metal1 column edges, down to VSS and up to VDD
-        for x in sorted(vertical):
+        # At a gate contact's column a vertical edge is offered only where it keeps M1.b from
+        # every contact strip, since a strip beside it would leave a notch that nothing fills.
+        strips = [r for strip in self.geometry.strips for r in strip.rects]
+        m1_space = tech.rule("M1.b") ** 2
+        for x in xs:
             for k in range(0, 8):
                 y0, y1 = t.tracks[k], t.tracks[k + 1]
                 low = ("rail", "VSS") if k == 0 else ("n1", x, k)
                 high = ("rail", "VDD") if k == 7 else ("n1", x, k + 1)
                 bottom = y0 if k == 0 else y0 - wire
                 top = y1 if k == 7 else y1 + wire
+                rect = (x - wire, bottom, x + wire, top)
+                if x not in vertical:
+                    if k in (0, 7) or any(touch or gap < m1_space for gap, touch in (rect_gap(rect, r) for r in strips)):
+                        continue
                 self.add(Element(key=("v1", x, k), kind="edge", ends=(low, high),
-                                 shapes={"Metal1": [(x - wire, bottom, x + wire, top)]}, cost=y1 - y0))
+                                 shapes={"Metal1": [rect]}, cost=y1 - y0))
 
         # Via1 and Metal2
         for x in self.m2_columns:
@@ -211,6 +229,17 @@ class Grid:
                                  shapes={"Metal2": [(x - m2_wire, y0 - m2_wire, x + m2_wire, y1 + m2_wire)]},
                                  cost=METAL2_FACTOR * (y1 - y0)))
 
+        # Horizontal Metal2 runs one pitch only, because the access model finds the Metal2
+        # that crowds an access point by the x centre of each shape.
+        for a, b in zip(self.m2_columns, self.m2_columns[1:]):
+            if b - a != t.m2_pitch:
+                continue
+            for k in range(1, 8):
+                y = t.tracks[k]
+                self.add(Element(key=("h2", a, b, k), kind="edge", ends=(("n2", a, k), ("n2", b, k)),
+                                 shapes={"Metal2": [(a - m2_wire, y - m2_wire, b + m2_wire, y + m2_wire)]},
+                                 cost=ACROSS_FACTOR * (b - a)))
+
         # gate contacts
         for index, k, x, offset, poly in pads:
             y = self.template.tracks[k]
@@ -220,6 +249,64 @@ class Grid:
                                      "Cont": [(x - contact, y - contact, x + contact, y + contact)],
                                      "Metal1": [(x - pad_m1, y - wire, x + pad_m1, y + wire)]},
                              cost=OFFSET_PAD_COST if offset else 0))
+
+        # poly jumpers
+        for left, right, k, poly in self.jumper_candidates():
+            self.add(Element(key=("jump", left, right, k), kind="edge", ends=(("gate", left), ("gate", right)),
+                             shapes={"GatPoly": poly},
+                             cost=abs(self.geometry.gates[right].x - self.geometry.gates[left].x)))
+
+    def jumper_candidates(self):
+        """GatPoly runs between gates of one net that are neighbours along the row.
+
+        A run is as tall as a gate pad, so that it also fills the Gat.b notch between the
+        pads of two such gates, and each gate line is carried on to it where it stops short.
+        It keeps Gat.d from every diffusion and Gat.b from every other gate.
+        """
+        t = self.template
+        tech = self.tech
+        gat_d, gat_b = tech.rule("Gat.d"), tech.rule("Gat.b")
+        activ = [rect for _, rect in self.geometry.activ]
+        gates = sorted(self.geometry.gates, key=lambda g: (g.x, g.index))
+        result = []
+        for i, first in enumerate(gates):
+            for second in gates[i + 1:]:
+                if second.x == first.x:
+                    continue
+                between = [g for g in gates if first.x < g.x < second.x]
+                if between:
+                    break
+                if second.net != first.net:
+                    continue
+                for k in range(1, 8):
+                    y = t.tracks[k]
+                    run = (first.x, y - t.pad_half, second.x, y + t.pad_half)
+                    poly = [run]
+                    for gate in (first, second):
+                        half = gate.length // 2
+                        if run[3] > gate.high:
+                            poly.append((gate.x - half, gate.high, gate.x + half, run[3]))
+                        elif run[1] < gate.low:
+                            poly.append((gate.x - half, run[1], gate.x + half, gate.low))
+                    others = [(g.x - g.length // 2, g.low, g.x + g.length // 2, g.high)
+                              for g in self.geometry.gates if g.index not in (first.index, second.index)]
+                    if self.poly_legal(poly, activ, others, gat_d, gat_b):
+                        pair = tuple(sorted((first.index, second.index)))
+                        result.append((pair[0], pair[1], k, poly))
+        return result
+
+    @staticmethod
+    def poly_legal(poly, activ, others, gat_d, gat_b):
+        for piece in poly:
+            for rect in activ:
+                gap, touch = rect_gap(piece, rect)
+                if touch or gap < gat_d**2:
+                    return False
+            for rect in others:
+                gap, touch = rect_gap(piece, rect)
+                if touch or gap < gat_b**2:
+                    return False
+        return True
 
     def pad_candidates(self, pad_m1):
         """Poly contacts on each gate: centred, or moved clear of one neighbouring contact column."""
@@ -325,7 +412,7 @@ class Grid:
                 if index in pair or self.elements[index].kind not in ("edge", "land"):
                     continue
                 for rect in self.elements[index].shapes.get(layer, []):
-                    if rect[0] <= box[0] and rect[2] >= box[2] and rect[1] <= box[1] and rect[3] >= box[3]:
+                    if covers(rect, box):
                         hits.add(index)
             found = hits if found is None else found & hits
         return sorted(found or ())

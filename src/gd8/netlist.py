@@ -45,9 +45,25 @@ class Column:
     length: int
     n: Finger = None
     p: Finger = None
+    split: bool = False
 
     def row(self, kind):
         return self.n if kind == "n" else self.p
+
+    def gates(self):
+        """(rows, net, length) of each gate line: one for an ordinary column, one per row for a split one."""
+        if not self.split:
+            return [(tuple(k for k in ("n", "p") if self.row(k) is not None), self.gate, self.length)]
+        return [(("n",), self.n.gate, self.n.length), (("p",), self.p.gate, self.p.length)]
+
+    def length_of(self, kind):
+        finger = self.row(kind)
+        return self.length if finger is None else finger.length
+
+
+def split_column(p, n):
+    """A column whose P and N fingers have different gates, with the poly cut between the bands."""
+    return Column(gate=f"{p.gate}/{n.gate}", length=max(p.length, n.length), n=n, p=p, split=True)
 
 
 @dataclass
@@ -55,6 +71,7 @@ class Cell:
     name: str
     ports: list
     devices: list = field(default_factory=list)
+    directions: dict = field(default_factory=dict)
 
 
 def parse_length(text, where):
@@ -90,6 +107,9 @@ def read(path, name=None):
     cell = None
     for number, line in enumerate(joined, 1):
         words = line.split()
+        if words and words[0].lower() == "*.pininfo" and cell is not None:
+            cell.directions.update(read_pininfo(words[1:], f"{path}:{number}"))
+            continue
         if not words or words[0].startswith("*"):
             continue
         where = f"{path}:{number}"
@@ -117,12 +137,29 @@ def read(path, name=None):
         other = names.setdefault(net.lower(), net)
         if other != net:
             raise NetlistError(f"{path}: nets {other} and {net} differ only in case")
+    unknown = sorted(set(cell.directions) - set(cell.ports))
+    if unknown:
+        raise NetlistError(f"{path}: *.PININFO names {', '.join(unknown)}, which are not ports")
     if name and cell.name != name:
         raise NetlistError(f"{path}: subckt is {cell.name}, expected {name}")
     for supply in SUPPLIES:
         if supply not in cell.ports:
             raise NetlistError(f"{path}: port {supply} is missing")
     return cell
+
+
+PIN_DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+
+
+def read_pininfo(words, where):
+    """Port directions from a *.PININFO line, as in the kit's CDL (A:I Y:O VDD:B)."""
+    result = {}
+    for word in words:
+        port, _, letter = word.partition(":")
+        if letter.upper() not in PIN_DIRECTIONS:
+            raise NetlistError(f"{where}: cannot read pin direction {word!r}")
+        result[port] = PIN_DIRECTIONS[letter.upper()]
+    return result
 
 
 def read_device(words, where):

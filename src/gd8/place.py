@@ -11,9 +11,8 @@ from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
-from gd8.netlist import SUPPLIES
-
-KINDS = ("n", "p")
+from gd8.devices import KINDS, band, contact_tracks
+from gd8.netlist import SUPPLIES, split_column
 
 
 class PlacementError(Exception):
@@ -89,6 +88,46 @@ def pad_half(column, template):
     return max(template.pad_half, column.length // 2)
 
 
+def split_pads(p_width, n_width, tech, template):
+    """Track pairs (PMOS pad, NMOS pad) where both gate contacts of a split column fit.
+
+    Both pads sit in the band between the diffusions, each with Cnt.e and Gat.d from every
+    diffusion of the column, and the P gate's poly, run down to its pad, keeps Gat.b from
+    the N gate's poly, run up to its own. The pads are centred on the gate.
+    """
+    cnt_e, gat_d, gat_b, gat_c = (tech.rule(r) for r in ("Cnt.e", "Gat.d", "Gat.b", "Gat.c"))
+    p_low = template.pmos_top - p_width
+    n_high = template.nmos_bottom + n_width
+    reach = max(template.contact // 2 + cnt_e, template.pad_half + gat_d)
+    inside = [k for k in range(1, 8) if template.tracks[k] - reach >= n_high and template.tracks[k] + reach <= p_low]
+    result = []
+    for p_track in inside:
+        for n_track in inside:
+            p_bottom = min(p_low - gat_c, template.tracks[p_track] - template.pad_half)
+            n_top = max(n_high + gat_c, template.tracks[n_track] + template.pad_half)
+            if p_bottom - n_top >= gat_b:
+                result.append((p_track, n_track))
+    return result
+
+
+def split_offers(columns, tech, template):
+    """Split columns that placement may use, as (PMOS column, NMOS column, split column).
+
+    Only single-finger columns pair, and only where both gate contacts fit.
+    """
+    offers = []
+    for i, p_column in enumerate(columns):
+        if p_column.p is None or p_column.n is not None:
+            continue
+        for j, n_column in enumerate(columns):
+            if n_column.n is None or n_column.p is not None:
+                continue
+            p, n = p_column.p, n_column.n
+            if split_pads(p.width, n.width, tech, template):
+                offers.append((i, j, split_column(p, n)))
+    return offers
+
+
 def terminal_counts(columns, ports):
     counts = {}
     for column in columns:
@@ -98,7 +137,8 @@ def terminal_counts(columns, ports):
                 continue
             for net in (finger.source, finger.drain):
                 counts[net] = counts.get(net, 0) + 1
-        counts[column.gate] = counts.get(column.gate, 0) + 2
+        for _, net, _ in column.gates():
+            counts[net] = counts.get(net, 0) + 2
     for net in ports:
         counts[net] = counts.get(net, 0) + 2
     return counts
@@ -113,13 +153,13 @@ def row_gap(spacing, left_column, right_column, kind, left_net, right_net, count
     """Least gate-centre distance in one row for a given pair of facing terminals."""
     left = left_column.row(kind)
     right = right_column.row(kind)
-    half = (left_column.length + right_column.length) // 2
     if left is None and right is None:
         return 0
     if left is None:
-        return right_column.length // 2 + spacing.empty + pad_half(left_column, template)
+        return right.length // 2 + spacing.empty + pad_half(left_column, template)
     if right is None:
-        return left_column.length // 2 + spacing.empty + pad_half(right_column, template)
+        return left.length // 2 + spacing.empty + pad_half(right_column, template)
+    half = (left.length + right.length) // 2
     if left_net != right_net:
         return half + spacing.broken
     if needs_contact(left_net, counts):
@@ -146,37 +186,199 @@ def end_extent(spacing, column, template):
     return reach
 
 
-def place(columns, ports, tech, template, work_limit=20.0, seed=1, log=print):
-    if not columns:
-        raise PlacementError("no devices to place")
-    spacing = Spacing.from_rules(tech, template)
-    counts = terminal_counts(columns, ports)
-    count = len(columns)
-    span = sum(2 * end_extent(spacing, c, template) + spacing.broken + c.length * 2 for c in columns)
-
-    # the gap of every ordered pair for each orientation of its facing fingers
+def gap_tables(nodes, counts, spacing, template, apart=frozenset()):
+    """For every ordered pair of nodes, the poly gap and each row's gap by orientation of the facing fingers."""
     tables = {}
-    for i in range(count):
-        for j in range(count):
-            if i == j:
+    for i, left_column in enumerate(nodes):
+        for j, right_column in enumerate(nodes):
+            if i == j or (i, j) in apart:
                 continue
             rows = {}
             for kind in KINDS:
-                left, right = columns[i].row(kind), columns[j].row(kind)
+                left, right = left_column.row(kind), right_column.row(kind)
                 table = {}
                 for left_flip in (False, True):
                     for right_flip in (False, True):
                         left_net = None if left is None else (left.source if left_flip else left.drain)
                         right_net = None if right is None else (right.drain if right_flip else right.source)
                         table[(left_flip, right_flip)] = row_gap(
-                            spacing, columns[i], columns[j], kind, left_net, right_net, counts, template
+                            spacing, left_column, right_column, kind, left_net, right_net, counts, template
                         )
                 rows[kind] = table
-            tables[(i, j)] = (poly_gap(spacing, columns[i], columns[j], template), rows)
+            tables[(i, j)] = (poly_gap(spacing, left_column, right_column, template), rows)
+    return tables
+
+
+@dataclass
+class Nodes:
+    """The columns that placement may use: every column, and the split columns on offer.
+
+    A single-finger column is placed either alone or inside exactly one split column that
+    holds it, so each is covered by a group of nodes of which one is used.
+    """
+
+    columns: list
+    groups: list
+    apart: frozenset
+
+    @classmethod
+    def of(cls, columns, tech, template, split=True):
+        nodes = list(columns)
+        groups = {}
+        apart = set()
+        for p_index, n_index, column in (split_offers(columns, tech, template) if split else []):
+            node = len(nodes)
+            nodes.append(column)
+            for single in (p_index, n_index):
+                groups.setdefault(single, [single]).append(node)
+                apart |= {(single, node), (node, single)}
+        for group in groups.values():
+            for a in group[1:]:
+                for b in group[1:]:
+                    if a != b:
+                        apart.add((a, b))
+        return cls(columns=nodes, groups=sorted(groups.values()), apart=frozenset(apart))
+
+    def optional(self):
+        return sorted({i for group in self.groups for i in group})
+
+
+FORBIDDEN = 10**9
+
+# Each net over the free tracks at a gap weighs as much as this many Metal2 pitches of span
+DEMAND_WEIGHT = 2
+
+
+def free_tracks(column, template):
+    """Metal1 tracks that cross the gap right of a column past its contact strips.
+
+    A strip's own net runs out along its strip, so each strip gives one track back.
+    """
+    free = 7
+    for kind in KINDS:
+        finger = column.row(kind)
+        if finger is not None:
+            low, high = band(kind, finger.width, template)
+            free -= len(contact_tracks(low, high, template)) - 1
+    return free
+
+
+def assignment(cost):
+    """The least total of a perfect assignment of rows to columns (Hungarian method)."""
+    size = len(cost)
+    u, v = [0] * (size + 1), [0] * (size + 1)
+    match, way = [0] * (size + 1), [0] * (size + 1)
+    for row in range(1, size + 1):
+        match[0] = row
+        column = 0
+        least = [float("inf")] * (size + 1)
+        used = [False] * (size + 1)
+        while True:
+            used[column] = True
+            here, delta, following = match[column], float("inf"), 0
+            for j in range(1, size + 1):
+                if used[j]:
+                    continue
+                reduced = cost[here - 1][j - 1] - u[here] - v[j]
+                if reduced < least[j]:
+                    least[j], way[j] = reduced, column
+                if least[j] < delta:
+                    delta, following = least[j], j
+            for j in range(size + 1):
+                if used[j]:
+                    u[match[j]] += delta
+                    v[j] -= delta
+                else:
+                    least[j] -= delta
+            column = following
+            if match[column] == 0:
+                break
+        while column:
+            previous = way[column]
+            match[column] = match[previous]
+            column = previous
+    return sum(cost[match[j] - 1][j - 1] for j in range(1, size + 1))
+
+
+def width_bound(columns, ports, tech, template, split=True):
+    """A lower bound on the placed width, from the gap tables alone and without a solver.
+
+    Every column but the last pays at least its cheapest gap to any column that may follow
+    it, and every column but the first its cheapest gap from any that may come before. A
+    split column pays half of its gap for each of the two fingers it takes in. The two
+    cheapest end extents close the row.
+    """
+    if not columns:
+        raise PlacementError("no devices to place")
+    spacing = Spacing.from_rules(tech, template)
+    counts = terminal_counts(columns, ports)
+    nodes = Nodes.of(columns, tech, template, split)
+    tables = gap_tables(nodes.columns, counts, spacing, template, nodes.apart)
+    tables_base = gap_tables(columns, counts, spacing, template)
+    ends = sorted(end_extent(spacing, c, template) for c in nodes.columns)
+    if len(columns) == 1:
+        return 2 * ends[0]
+
+    def least(poly, rows):
+        return max([poly] + [min(table.values()) for table in rows.values()])
+
+    best = 0
+    for side in (0, 1):
+        cheapest = {}
+        for pair, (poly, rows) in tables.items():
+            here = pair[side]
+            gap = least(poly, rows)
+            cheapest[here] = min(cheapest.get(here, gap), gap)
+        for i in range(len(nodes.columns)):
+            cheapest.setdefault(i, 0)
+        grouped = {i for group in nodes.groups for i in group}
+        total = sum(gap for i, gap in cheapest.items() if i not in grouped)
+        for group in nodes.groups:
+            single, options = group[0], group[1:]
+            total += min([cheapest[single]] + [cheapest[i] / 2 for i in options])
+        total -= max(cheapest.values())
+        best = max(best, total + ends[0] + ends[1])
+
+    # Each row alone holds the same fingers however the columns pair. Its fingers and the
+    # row's two ends form a cycle, and the cheapest assignment of a successor to every
+    # finger bounds that cycle from below.
+    for kind in KINDS:
+        members = [i for i, c in enumerate(columns) if c.row(kind) is not None]
+        edge = spacing.edge_activ if kind == "n" else spacing.edge_pmos
+        size = len(members) + 1
+        cost = [[0] * size for _ in range(size)]
+        for a, i in enumerate(members):
+            reach = columns[i].row(kind).length // 2 + edge
+            cost[a][size - 1] = cost[size - 1][a] = reach
+            for b, j in enumerate(members):
+                cost[a][b] = min(tables_base[(i, j)][1][kind].values()) if i != j else FORBIDDEN
+        cost[size - 1][size - 1] = FORBIDDEN
+        if members:
+            best = max(best, assignment(cost))
+    return int(-(-best // 1))
+
+
+def place(columns, ports, tech, template, work_limit=20.0, seed=1, log=print, split=True):
+    if not columns:
+        raise PlacementError("no devices to place")
+    spacing = Spacing.from_rules(tech, template)
+    counts = terminal_counts(columns, ports)
+    nodes = Nodes.of(columns, tech, template, split)
+    count = len(nodes.columns)
+    optional = nodes.optional()
+    span = sum(2 * end_extent(spacing, c, template) + spacing.broken + c.length * 2 for c in columns)
+    tables = gap_tables(nodes.columns, counts, spacing, template, nodes.apart)
+    if len(nodes.columns) > len(columns):
+        log(f"place: {len(nodes.columns) - len(columns)} split columns on offer")
 
     def build_model():
         model = cp_model.CpModel()
         flip = [{k: model.NewBoolVar(f"flip{i}{k}") for k in KINDS} for i in range(count)]
+        visit = [True] * count
+        for i in optional:
+            visit[i] = model.NewBoolVar(f"visit{i}")
+        for group in nodes.groups:
+            model.AddExactlyOne([visit[i] for i in group])
         arcs, gaps, firsts, lasts = {}, {}, [], []
         circuit = []
         for i in range(count):
@@ -185,6 +387,8 @@ def place(columns, ports, tech, template, work_limit=20.0, seed=1, log=print):
             firsts.append(first)
             lasts.append(last)
             circuit += [(count, i, first), (i, count, last)]
+            if i in optional:
+                circuit.append((i, i, visit[i].Not()))
         for (i, j), (poly, rows) in tables.items():
             arc = model.NewBoolVar(f"arc{i}_{j}")
             arcs[(i, j)] = arc
@@ -213,7 +417,7 @@ def place(columns, ports, tech, template, work_limit=20.0, seed=1, log=print):
                 model.AddBoolOr([firsts[i].Not(), lasts[j].Not()])
 
         # symmetric fingers gain nothing from a flip
-        for i, column in enumerate(columns):
+        for i, column in enumerate(nodes.columns):
             for kind in KINDS:
                 finger = column.row(kind)
                 if finger is None or finger.source == finger.drain:
@@ -221,11 +425,11 @@ def place(columns, ports, tech, template, work_limit=20.0, seed=1, log=print):
 
         width = (
             sum(gaps.values())
-            + sum(end_extent(spacing, columns[i], template) * (firsts[i] + lasts[i]) for i in range(count))
+            + sum(end_extent(spacing, nodes.columns[i], template) * (firsts[i] + lasts[i]) for i in range(count))
         )
-        return model, flip, arcs, gaps, firsts, lasts, width
+        return model, flip, visit, arcs, gaps, firsts, lasts, width
 
-    def solve(model, stage):
+    def solve(model, stage, must=True):
         solver = cp_model.CpSolver()
         solver.parameters.num_workers = 1
         solver.parameters.random_seed = seed
@@ -233,12 +437,15 @@ def place(columns, ports, tech, template, work_limit=20.0, seed=1, log=print):
         status = solver.Solve(model)
         name = solver.StatusName(status)
         log(f"place {stage}: {name}, objective {solver.ObjectiveValue():.0f}, work {solver.deterministic_time:.2f}")
-        if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        if must and status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             raise PlacementError(f"placement {stage} found no solution ({name})")
         return solver, name
 
+    def value(solver, literal):
+        return True if literal is True else bool(solver.Value(literal))
+
     # stage 1: width
-    model, flip, arcs, gaps, firsts, lasts, width = build_model()
+    model, flip, visit, arcs, gaps, firsts, lasts, width = build_model()
     model.Minimize(width)
     solver, status_width = solve(model, "width")
     best_width = round(solver.ObjectiveValue())
@@ -246,14 +453,23 @@ def place(columns, ports, tech, template, work_limit=20.0, seed=1, log=print):
     hint_arcs = {key: solver.Value(arc) for key, arc in arcs.items()}
     hint_firsts = [solver.Value(f) for f in firsts]
     hint_flips = [{k: solver.Value(f[k]) for k in KINDS} for f in flip]
+    hint_visits = {i: value(solver, visit[i]) for i in optional}
+    hint_x = [0] * count
+    following = {i: j for (i, j), arc in arcs.items() if solver.Value(arc)}
+    here = next(i for i in range(count) if hint_firsts[i])
+    hint_x[here] = end_extent(spacing, nodes.columns[here], template)
+    while here in following:
+        hint_x[following[here]] = hint_x[here] + solver.Value(gaps[(here, following[here])])
+        here = following[here]
+    order = [(i, hint_flips[i]) for i in range(count) if value(solver, visit[i])]
 
     # stage 2: net spans at that width
-    model, flip, arcs, gaps, firsts, lasts, width = build_model()
+    model, flip, visit, arcs, gaps, firsts, lasts, width = build_model()
     model.Add(width <= best_width)
     x = [model.NewIntVar(0, span, f"x{i}") for i in range(count)]
     for i in range(count):
-        model.Add(x[i] == end_extent(spacing, columns[i], template)).OnlyEnforceIf(firsts[i])
-        model.Add(x[i] + end_extent(spacing, columns[i], template) <= best_width).OnlyEnforceIf(lasts[i])
+        model.Add(x[i] == end_extent(spacing, nodes.columns[i], template)).OnlyEnforceIf(firsts[i])
+        model.Add(x[i] + end_extent(spacing, nodes.columns[i], template) <= best_width).OnlyEnforceIf(lasts[i])
     for (i, j), arc in arcs.items():
         model.Add(x[j] - x[i] >= gaps[(i, j)]).OnlyEnforceIf(arc)
     for key, arc in arcs.items():
@@ -262,35 +478,75 @@ def place(columns, ports, tech, template, work_limit=20.0, seed=1, log=print):
         model.AddHint(firsts[i], hint_firsts[i])
         for kind in KINDS:
             model.AddHint(flip[i][kind], hint_flips[i][kind])
+    for i in optional:
+        model.AddHint(visit[i], hint_visits[i])
+    for i in range(count):
+        model.AddHint(x[i], hint_x[i])
     spans = []
     nets = {}
-    for i, column in enumerate(columns):
-        nets.setdefault(column.gate, set()).add(i)
+    for i, column in enumerate(nodes.columns):
+        for _, net, _ in column.gates():
+            nets.setdefault(net, set()).add(i)
         for kind in KINDS:
             finger = column.row(kind)
             if finger is not None:
                 for net in (finger.source, finger.drain):
                     if net not in SUPPLIES:
                         nets.setdefault(net, set()).add(i)
+    crossing = {i: [] for i in range(count)}
     for net, members in sorted(nets.items()):
         if len(members) < 2:
             continue
         low = model.NewIntVar(0, span, f"low_{net}")
         high = model.NewIntVar(0, span, f"high_{net}")
         for i in members:
-            model.Add(low <= x[i])
-            model.Add(high >= x[i])
+            enforce = [] if visit[i] is True else [visit[i]]
+            model.Add(low <= x[i]).OnlyEnforceIf(enforce)
+            model.Add(high >= x[i]).OnlyEnforceIf(enforce)
         spans.append(high - low)
-    if spans:
-        model.Minimize(sum(spans))
-    solver, status_span = solve(model, "span")
-    work += solver.deterministic_time
 
-    placed = [
-        PlacedColumn(column=columns[i], x=solver.Value(x[i]), flip={k: bool(solver.Value(flip[i][k])) for k in KINDS})
-        for i in range(count)
-    ]
+        # the net crosses the gap right of column i when it reaches both sides of it
+        for i in range(count):
+            left = model.NewBoolVar("")
+            right = model.NewBoolVar("")
+            model.Add(low > x[i]).OnlyEnforceIf(left.Not())
+            model.Add(high <= x[i]).OnlyEnforceIf(right.Not())
+            across = model.NewBoolVar("")
+            model.Add(across >= left + right - 1)
+            crossing[i].append(across)
+
+    # routing demand against the Metal1 tracks that the contact strips leave free
+    overflow = []
+    for i, column in enumerate(nodes.columns):
+        free = free_tracks(column, template)
+        if len(crossing[i]) <= free:
+            continue
+        excess = model.NewIntVar(0, len(crossing[i]), f"excess{i}")
+        enforce = [] if visit[i] is True else [visit[i]]
+        model.Add(excess >= sum(crossing[i]) - free).OnlyEnforceIf(enforce)
+        overflow.append(excess)
+    if spans or overflow:
+        model.Minimize(sum(spans) + DEMAND_WEIGHT * template.m2_pitch * sum(overflow))
+    solver, status_span = solve(model, "span", must=False)
+    if status_span not in ("OPTIMAL", "FEASIBLE"):
+        # The width stage's order is a placement too, so a span stage that runs out of
+        # work before its first solution keeps that order.
+        log("place: span stage found no solution within its work, so the width stage's order stands")
+        placed = [PlacedColumn(column=nodes.columns[i], x=hint_x[i], flip={k: bool(f[k]) for k in KINDS})
+                  for i, f in order]
+    else:
+        if overflow:
+            log(f"place: routing demand over the free tracks by {sum(solver.Value(v) for v in overflow)} nets in all")
+        placed = [
+            PlacedColumn(column=nodes.columns[i], x=solver.Value(x[i]),
+                         flip={k: bool(solver.Value(flip[i][k])) for k in KINDS})
+            for i in range(count) if value(solver, visit[i])
+        ]
+    work += solver.deterministic_time
     placed.sort(key=lambda p: p.x)
+    splits = sum(p.column.split for p in placed)
+    if splits:
+        log(f"place: {splits} split columns used")
     status = "optimal" if status_width == status_span == "OPTIMAL" else "feasible, not proven optimal"
     contacted = {net: needs_contact(net, counts) for net in counts}
     result = Placement(width=0, columns=placed, status=status, work=work, contacted=contacted, used=best_width)

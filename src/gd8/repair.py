@@ -201,17 +201,25 @@ def window(problem, held, spans, work_limit, seed=1, log=print, hint=(), release
                     elif element.kind == "land" and end not in strip_nodes:
                         model.Add(var == 0)
 
-        # one gate contact per gate
+        # one gate contact per gate, or none where a poly jumper brings the gate its net
+        jumpers = {}
+        for i, e in enumerate(elements):
+            if e.key[0] == "jump":
+                for end in e.ends:
+                    jumpers.setdefault(end[1], []).append(i)
         for gate in geometry.gates:
             pads = [use[(gate.net, i)] for i, e in enumerate(elements)
                     if e.key[0] == "pad" and e.column == gate.index and (gate.net, i) in use]
-            if not pads:
+            borrowed = [i for i in jumpers.get(gate.index, []) if (gate.net, i) in use]
+            if not pads and not borrowed:
                 raise WindowFailed(f"gate {gate.index} ({gate.net}) has no legal contact position", total_work)
             held_pads = [p for p in pads if isinstance(p, int)]
             if held_pads:
                 for pad in pads:
                     if not isinstance(pad, int):
                         model.Add(pad == 0)
+            elif borrowed:
+                model.AddAtMostOne(pads)
             else:
                 model.AddExactlyOne(pads)
 

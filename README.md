@@ -21,7 +21,19 @@ The LEF in `lef/`, the Liberty in `lib/`, the Verilog in `verilog/` and the pin 
 
 `make tap-corners` is the abutment case. It builds three small generator cases from `tests/cases/` (inv_2, inv_4 and buf_4) into `build/cases/` and runs signoff's drawn checks on `tests/cases/tap_corners.toml`, whose library is wide enough that the abutment sample lays taps of two rows corner to corner across their VDD rail. It is short enough for CI, so `make test` runs it.
 
-`make case` builds `tests/cases/latch_keeper.spice`, a 13-device latch with long-channel devices and an NMOS capacitor, and runs signoff's drawn checks on it. CI leaves it out, and `doc/generator.rst` gives its last result. `make picture` draws `doc/gd8_inv_1.png` and `doc/pin_access_inv_1.png` again.
+`make case` builds five generator cases from `tests/cases/` into `build/cases/`, `JOBS` at a time, and runs signoff's drawn checks (drc, lvs, lef and abutment) through `tests/cases/CASE.toml` on each case that lays out.
+
+| case | devices | what it is |
+|---|---|---|
+| latch_keeper | 13 | latch with long-channel devices and an NMOS capacitor |
+| dff_static | 26 | static master-slave flip-flop with clocked inverters |
+| dffr_shaped | 33 | flip-flop shaped like gd8_dffr_1, with N4 under P5 and C1 at 4 x 1 um |
+| dffr_gate_c | 37 | gd8_dffr_1 with a gate-C column in place of C1 |
+| mux2_tg | 8 | transmission-gate 2:1 mux, Y = !(S ? A1 : A0) |
+
+A case that finds no layout fails the target unless `tests/cases/misses` lists it, with the generator's last message and the wall time of the run that put it there. A listed case that lays out is judged like the others, and the target says that its row can go. The target ends with the cases that passed, the listed misses and the failures. The cases that find no layout take 10 to 20 minutes each, so CI leaves `make case` out.
+
+`make picture` draws `doc/gd8_inv_1.png` and `doc/pin_access_inv_1.png` again.
 
 `make bench-generator` builds the library's logic cells, the cases in `tests/cases/` and the random gates and flip-flop parts in `tests/fixtures/`, each alone on one core, and writes `reports/generator.csv` with the width, work, rounds, wall time and result of each, and the commit. Its builds took 146 minutes of wall time in all at 522b550, summed over `reports/generator.csv`, and `BENCH_JOBS=N` runs N builds at once, each on a core of its own. The fixtures were copied unchanged from the plan's generator cases, and their README says how they were drawn.
 
