@@ -413,8 +413,9 @@ Review of the flip-flop's placement facts
 A fifth review read the plan's paragraphs on split columns, single-finger columns,
 long-gate split columns and a gate-C column for C1 (Generator capacity for flip-flops)
 against the schematic and the kit's rule values, and ran the project's placer on them.
-The generator has no split columns yet, so E2 is covered only in part and E4 not at all
-until it does.
+The generator now offers split columns of short fingers, so E1 and E2 are covered by its
+placements. E4 needs a split column on a long gate with its two pads side by side, which
+the generator does not offer, so E4 is not covered.
 
 .. list-table::
    :header-rows: 1
@@ -434,8 +435,9 @@ until it does.
      - The width claims are the placer's own runs. The rest of the width must come from
        the circuit, and ``dffr_area`` stays pending with its placed width until then.
      - The "place:" line of ``python -m gd8.build gd8_dffr_1`` at 522b550, 24 columns at
-       19.68 um (41 sites), and ``gd8:spec:dffr_area`` on ``signoff/pending``. The width
-       bound printed beside it comes with the generator's routing room.
+       19.68 um (41 sites), and ``gd8:spec:dffr_area`` on ``signoff/pending``. With split
+       columns on offer the placer at 257974f puts the cell at 37 sites (20 columns, 4 of
+       them split), and the width bound printed before it is 27 sites.
    * - E2
      - Pairing XD2P with C1 needs C1 as an NMOS-only column, while the gate-C column fills
        both rows, so the two proposals exclude each other.
@@ -444,7 +446,9 @@ until it does.
      - ``tests/cases/dffr_gate_c.spice`` is gd8_dffr_1 with the gate-C column in place of
        C1. The "place:" line of ``python -m gd8.build --cells-dir tests/cases dffr_gate_c``
        at 522b550 gives 24 columns at 18.24 um (38 sites) against 41 for today's C1. The
-       split-pair alternative can be placed only once the placer offers split columns.
+       split-pair alternative is the placer's own choice at 257974f, 37 sites for
+       gd8_dffr_1 with four split columns. With both, dffr_gate_c places at 38 sites with
+       three split columns in the benchmark run at 257974f.
    * - E3
      - The gate-C column is not in inversion over the whole range of C. Its NMOS half
        depletes below about 0.35 V, and at -40 C its PMOS half falls to 11 fF at 0.60 V.
@@ -461,5 +465,7 @@ until it does.
      - low
      - The PMOS pad sits on track 4 and the NMOS pad on track 3, each Cnt.e clear of its
        own band, and the rule that offers the pairing says so.
-     - Not covered yet. The generator draws no split column, so there is no long-gate
-       split column for the kit's DRC to judge until split columns are built.
+     - Not covered. The generator offers split columns only where ``place.split_pads``
+       finds two centred pads on different tracks, so it never puts two pads side by side
+       on one long gate, and no long-gate split column has been drawn for the kit's DRC
+       to judge.

@@ -203,6 +203,12 @@ technology LEF's Metal2 enclosure and a Via2 with V2.c and V2.c1 on a Metal3 tra
 the same height or one track above or below. A plain 0.16 um Metal1 wire holds no Via1,
 so every pin reaches its access points through landings.
 
+Horizontal Metal2 is held to the same rule as every other element of the routing, so a
+pin keeps at least two access points, but a run may still crowd a pin's third or fourth.
+The plan asks for horizontal Metal2 only where it takes no access point from a pin, and
+that stricter rule is not built. The library's own cells take no horizontal Metal2 today,
+and their access counts in ``reports/pin_access.csv`` are unchanged.
+
 Determinism and work
 --------------------
 
@@ -215,7 +221,9 @@ hash seeds (``tests/test_build.py``).
 
 ``make`` builds the cells in parallel, one process each and as many at once as the
 machine has cores, and prints the summed work of all cells. A solve that ends without a
-proven optimum keeps its best layout and says so in ``build/log/CELL.log``. A build that
+proven optimum keeps its best layout and says so in ``build/log/CELL.log``, which the
+build writes line by line as it goes, so that a build stopped midway still leaves its
+log. A build that
 finds no layout fails, and leaves no GDS and no LEF behind.
 
 Benchmark
@@ -223,18 +231,22 @@ Benchmark
 
 ``make bench-generator`` builds every case alone on one core and writes
 ``reports/generator.csv``. The figures below come from that file, written by
-``python -m gd8.benchmark --jobs 4`` on commit 522b550, four builds at once, each pinned to
-a core of its own. The earlier figures come from the same benchmark run on commit
-8aab0a5, the generator before route selection, in the same way. Work is CP-SAT's
-deterministic work for placement and routing together, and for a failed build the row
-gives only its wall time.
+``python -m gd8.benchmark --jobs 6`` on commit 257974f, six builds at once, each pinned to a
+core of its own. The earlier figures come from the same benchmark run on commit 522b550,
+before split columns, poly jumpers, horizontal Metal2 and the vertical Metal1 at gate
+contacts, with four builds at once. Work is CP-SAT's deterministic work for placement and
+routing together, and for a failed build the row gives only its wall time. The bound is
+the width bound that the build prints first, and the placed width is that of the last
+placement the build made, before any spreading.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 8 16 16 19 19
+   :widths: 18 6 9 9 13 13 16 16
 
    * - cell
      - devices
+     - bound
+     - placed
      - width before
      - width now
      - work and time before
@@ -243,147 +255,202 @@ gives only its wall time.
      - 2
      - 1.44 um
      - 1.44 um
-     - 1.5, 6.5 s
+     - 1.44 um
+     - 1.44 um
      - 0.0, 2.0 s
+     - 0.0, 1.9 s
    * - inv_2
      - 2
      - 1.92 um
      - 1.92 um
-     - 0.2, 2.6 s
+     - 1.92 um
+     - 1.92 um
      - 2.5, 19.9 s
+     - 9.3, 61.0 s
    * - inv_4
      - 2
      - 2.88 um
      - 2.88 um
-     - 0.3, 4.6 s
+     - 2.88 um
+     - 2.88 um
      - 0.0, 2.9 s
+     - 0.8, 8.5 s
    * - buf_4
      - 4
      - 3.36 um
      - 3.36 um
-     - 2.5, 19.2 s
+     - 3.36 um
+     - 3.36 um
      - 27.1, 178 s
+     - 29.0, 154 s
    * - gd8_cross_2
      - 4
+     - 1.92 um
+     - 1.92 um
      - 3.36 um
-     - 3.36 um
-     - 30.0, 136 s
+     - 2.88 um
      - 20.1, 95.4 s
+     - 28.7, 126 s
    * - latch_keeper
      - 13
+     - 7.68 um
+     - 8.16 um
      - 10.08 um
-     - 10.08 um
-     - 60.5, 445 s
+     - 8.16 um
      - 0.5, 7.9 s
+     - 44.6, 259 s
    * - dff_static
      - 26
-     - no layout, 407 s
+     - 8.16 um
+     - 10.56 um
      - no layout, 878 s
+     - no layout, 898 s
+     -
+     -
+   * - mux2_tg
+     - 8
+     - 2.88 um
+     - 3.36 um
+     - not built
+     - no layout, 572 s
+     -
+     -
+   * - dffr_shaped
+     - 33
+     - 16.32 um
+     - 22.08 um
+     - not built
+     - no layout, 995 s
+     -
+     -
+   * - dffr_gate_c
+     - 37
+     - 14.40 um
+     - 18.24 um
+     - not built
+     - no layout, 1131 s
      -
      -
    * - four_stack_inverter
      - 8
-     - no layout, 1062 s
+     - 4.80 um
+     - 4.80 um
      - 7.68 um
-     -
+     - 6.24 um
      - 80.3, 453 s
+     - 42.2, 230 s
    * - long_channel_oai
      - 6
-     - no layout, 793 s
+     - 4.80 um
+     - 4.80 um
      - 8.64 um
-     -
+     - 4.80 um
      - 78.3, 430 s
+     - 0.0, 5.1 s
    * - long_channel_stack
      - 8
-     - no layout, 1048 s
+     - 6.24 um
+     - 6.24 um
      - no layout, 644 s
+     - no layout, 588 s
      -
      -
    * - oai_buffered
      - 12
-     - no layout, 884 s
+     - 6.24 um
+     - 6.72 um
      - no layout, 662 s
+     - no layout, 666 s
      -
      -
    * - or3_stacked
      - 16
-     - no layout, stopped
+     - 8.16 um
+     - 8.64 um
      - no layout, 773 s
+     - 12.48 um
      -
-     -
+     - 90.3, 500 s
    * - six_stack_nand
      - 12
-     - no layout, stopped
+     - 6.72 um
+     - 7.20 um
      - no layout, 708 s
+     - 12.96 um
      -
-     -
+     - 83.9, 448 s
    * - mixed_series_twelve
      - 12
-     - not built
+     - 3.84 um
+     - 4.32 um
      - no layout, 544 s
+     - 4.32 um
      -
-     -
+     - 20.2, 87.8 s
    * - wide_long_channel_stack
      - 12
-     - not built
+     - 9.12 um
+     - 9.12 um
      - 14.40 um
-     -
+     - 9.12 um
      - 112.3, 730 s
+     - 3.5, 26.5 s
    * - wide_pullup_long_channel
      - 10
-     - not built
+     - 7.68 um
+     - 7.68 um
      - no layout, 612 s
+     - 7.68 um
      -
-     -
+     - 6.5, 51.3 s
    * - dffr_master
      - 11
-     - not built
+     - 6.24 um
+     - 9.60 um
      - no layout, 643 s
+     - 13.92 um
      -
-     -
+     - 68.5, 374 s
    * - dffr_master_core
      - 10
-     - not built
+     - 4.32 um
+     - 5.76 um
      - no layout, 734 s
+     - no layout, 621 s
      -
      -
    * - dffr_sense
      - 17
-     - not built
+     - 6.72 um
+     - 9.60 um
      - no layout, 664 s
+     - no layout, 590 s
      -
      -
 
-Every cell that laid out before route selection lays out now at the same width, and
-latch_keeper does in 8 s where it took 7 min. Two fixtures lay out for the first time. The two earlier rows
-marked stopped were cut short in our run, and the README of the fixtures gives 1196 s and
-968 s without a layout for them. inv_2, buf_4 and gd8_cross_2 are slower: negotiation
-leaves a clash in each, so they are routed in a window, and buf_4's window takes 27
-rounds of minimum-area cuts on its input. A profile of gd8_cross_2 put four to five seconds
-of wall time on each unit of work in these windows.
 
-Commit 522b550 mended the router's trees. Before it, a later terminal of a net that an
-earlier path already ran through was taken for unreachable, and the build reported "has
-no path at all" and opened the columns everywhere. Every cell that laid out in the
-benchmark run at 8885f04 has the same width and work in the run at 522b550, and gd8_inv_1,
-inv_2, inv_4 and latch_keeper give byte-identical GDS when built with the generator of
-92fcd3b and of 522b550. wide_long_channel_stack lays out for the first time, and signoff's
-drc, lvs, lef and abutment checks pass on it (``signoff run
-tests/cases/wide_long_channel_stack.toml --only drc,lvs,lef,abutment`` after the
-benchmark). The cells that still fail now spend their budget on windows instead of
-stopping early, so oai_buffered and or3_stacked take 662 s and 773 s where they took
-338 s and 621 s in the run at 8885f04.
+Fourteen of 22 cases lay out where nine did, and the summed wall time fell from 146 to
+140 minutes. Five fixtures lay out for the first time, dffr_master among them at 29
+sites, and every cell that laid out before lays out again, none of them wider.
+long_channel_oai came down from 8.64 to 4.80 um and from 430 s to 5 s, and
+wide_long_channel_stack from 14.40 to 9.12 um and from 730 s to 27 s. latch_keeper and
+gd8_cross_2 are narrower by four and one sites, but latch_keeper now takes 259 s where it
+took 8 s, because its split placement routes only in a window. inv_2 is three times
+slower than before, with the same width.
 
-Two builds each of latch_keeper, inv_2 and gd8_cross_2 with Python hash seeds 1 and 2
-gave byte-identical GDS and LEF. signoff's drc, lvs, lef and abutment checks pass on
-gd8_inv_1, inv_2, inv_4 and buf_4 in ``make tap-corners``, and on latch_keeper in
-``make case``.
+signoff's drc, lvs, lef and abutment checks pass on every benchmark layout that is not in
+``make tap-corners``, by ``signoff run tests/cases/benchmark.toml --only
+drc,lvs,lef,abutment`` and ``signoff run tests/cases/latch_keeper.toml --only
+drc,lvs,lef,abutment`` on the layouts of this run. The levers were not measured one at a
+time across the benchmark. On long_channel_oai, built again with one lever taken out at a
+time, only the removal of horizontal Metal2 lost the layout.
 
 Known misses
 ------------
 
 These cases stay in ``tests/cases`` and ``tests/fixtures`` and fail today. CI does not
-build them, and the benchmark lists them as ``no layout``.
+build them, the benchmark lists them as ``no layout``, and ``tests/cases/misses`` holds the
+cases among them that ``make case`` builds. Each ran out of its budget of 120 units.
 
 .. list-table::
    :header-rows: 1
@@ -394,50 +461,38 @@ build them, and the benchmark lists them as ``no layout``.
      - result
    * - ``dff_static.spice``
      - 26
-     - A static master-slave flip-flop with clocked inverters, 13 columns at 10.56 um.
-       Negotiation leaves 20 to 27 clashes, the windows around them find no routing, and
-       the cell's budget is spent after three widths.
+     - A static master-slave flip-flop with clocked inverters, 13 columns at 10.56 um
+       against a bound of 8.16 um. No split column is used. 24 and then 18 clashes are
+       left at two widths.
+   * - ``dffr_shaped.spice``
+     - 33
+     - Shaped like gd8_dffr_1 with N4 under P5 and C1 at 4 x 1 um. Four split columns put
+       it at 21.12 um (44 sites), where 54 clashes are left, and placed again without them
+       at 22.08 um it leaves 22. The bound is 16.32 um.
+   * - ``dffr_gate_c.spice``
+     - 37
+     - gd8_dffr_1 with the gate-C column. Three split columns keep it at 18.24 um
+       (38 sites) and leave 34 and 42 clashes, and placed without them it leaves 33.
+   * - ``mux2_tg.spice``
+     - 8
+     - The transmission-gate mux, 4 columns at 3.36 um with no split column on offer,
+       since every column holds both rows. One to five clashes are left at three widths.
    * - ``long_channel_stack.spice``
      - 8
-     - Folded stacks at L = 0.30 um. Negotiation leaves three or four clashes at each of
-       four widths, and no window around them finds a routing before the budget is spent.
+     - Folded stacks at L = 0.30 um, 8 columns at 6.24 um. One or two clashes are left at
+       three widths.
    * - ``oai_buffered.spice``
      - 12
-     - Negotiation leaves four to six clashes at each of three widths, and no window
-       around them finds a routing before the budget is spent.
-   * - ``six_stack_nand.spice``
-     - 12
-     - Six NMOS in series on two inputs. The gate contacts of A, B and the stack node s4
-       cannot be mended within their nets, and the windows spend the budget.
-   * - ``or3_stacked.spice``
-     - 16
-     - A three-high PMOS stack beside a four-high one. Negotiation leaves three or four
-       clashes at each of three widths, and no window around them finds a routing before
-       the budget is spent.
-   * - ``mixed_series_twelve.spice``
-     - 12
-     - Series stacks at L = 0.13 um in 6 columns at 4.32 um. One clash is left at each of
-       four widths, and the windows around it find no routing.
-   * - ``wide_pullup_long_channel.spice``
-     - 10
-     - Five PMOS of 1.5 um at L = 0.30 um, two of them in series, in 10 columns at
-       7.68 um. Four clashes are left at each of two widths, and the windows spend the
-       budget.
-   * - ``dffr_master.spice``
-     - 11
-     - The master of gd8_dffr_1, 10 columns at 9.60 um. Four to six clashes are left at
-       each of two widths, and the windows spend the budget.
+     - 11 columns at 6.72 um. Four or five clashes are left at two widths.
    * - ``dffr_master_core.spice``
      - 10
-     - The master without C1 and at L = 0.13 um, 9 columns at 5.76 um. CLK has no legal
-       candidate at the first width, 12 to 14 clashes are left, and the windows spend the
-       budget.
+     - The master without C1 and at L = 0.13 um. One split column at 5.76 um leaves three
+       clashes, and placed without it the cell leaves seven.
    * - ``dffr_sense.spice``
      - 17
-     - The clock delay, sense stage and reset of gd8_dffr_1, 12 columns at 9.60 um. Eight
-       or nine clashes are left at each of two widths, and the windows spend the budget.
+     - The clock delay, sense stage and reset of gd8_dffr_1. Three split columns put it
+       at 8.16 um and leave six clashes, and placed without them at 9.60 um it leaves four.
 
-Stacks of gates on one input at the least gate pitch leave no room for a contact on
-every gate, so these cells need poly routing between neighbouring gates of one net,
-which the generator does not have yet.
+A case that runs out of its budget in the split placement's windows leaves little for
+the ordinary one, so the clash counts of the second placement come from fewer rounds.
 
