@@ -403,8 +403,10 @@ changes to "Reset and set". gd8_dffr_1 was redesigned on its schematic against i
        meet the 28-site placement.
      - low
      - The bound or placement is held to 28 sites.
-     - The placement of gd8_dffr_1 is 41 sites, reported in ``doc/master.rst`` and standing
-       as ``gd8:spec:dffr_area``. The bound itself comes with the generator's routing room.
+     - The placement of gd8_dffr_1 is 37 sites with split columns, over a width bound of 27
+       sites that the build prints first, reported in ``doc/master.rst`` and standing as
+       ``gd8:spec:dffr_area``. No build is stopped at the bound yet, since the flip-flop's
+       schematic is the one to change.
 
 
 Review of the flip-flop's placement facts

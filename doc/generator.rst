@@ -71,9 +71,12 @@ that holds. With the NMOS finger at its full 0.77 um, a PMOS finger of 0.77 um t
 contact on track 5 and the NMOS one on track 3, and a finger of 0.78 um has no pair. With
 the PMOS finger at its full 1.19 um, an NMOS finger of 0.35 um takes its contact on
 track 2, and one of 0.36 um has no pair. Every single-finger PMOS column is offered
-beside every single-finger NMOS column where a pair exists. The placement model holds
-each single column and each split column on offer as an optional node of the circuit,
-and exactly one node of each single column's group is placed.
+beside every single-finger NMOS column where a pair exists. A PMOS and an NMOS finger on
+the same two diffusion nets but different gates, such as the two halves of a
+transmission gate, are offered as a split column too, even where each sits in an
+ordinary column, and their partners in those columns are then offered alone. The
+placement model holds every column on offer as an optional node of the circuit, and
+every finger is placed in exactly one of the nodes that hold it.
 
 ``tests/test_split_column.py`` draws one split column at each side of the PMOS limit,
 with the contacts on tracks 5 and 3, and runs signoff's DRC on both. The one at 0.77 um is
@@ -132,7 +135,8 @@ gate between them. A jumper runs on a Metal1 track between the two gate centres,
 as a gate pad, so that it also fills the Gat.b notch between the pads of two such gates,
 and a gate line that stops short of it is carried on to it. It keeps Gat.d from every
 diffusion and Gat.b from every other gate. A gate that a jumper reaches may go without a
-contact of its own, and a path may pass a gate only along jumpers. On tracks 2 to 6, every Metal2 track carries a Via1 landing, the
+contact of its own, and a path may pass a gate only along jumpers. A pin whose gates the
+jumpers join still takes one contact, so that it has Metal1 for its access points. On tracks 2 to 6, every Metal2 track carries a Via1 landing, the
 Metal1 that a Via1 needs with the kit's enclosures, which pin nets take as access spurs.
 Beside a landing, a track edge as tall as the landing fills the notch that a plain wire
 would leave against a contact column of its own net. Each element carries the shapes it

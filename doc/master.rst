@@ -10,7 +10,7 @@ on the schematic, ``cells/gd8_dffr_1.spice``. The cell has no layout yet.
 
 This schematic replaces a first one with 48 devices, two of them narrower than the
 generator can draw. Every device is now at least the contacted minimum width, the
-placement is 41 sites, reset recovers in one edge, and the cell holds its rows under
+placement is 41 sites in ordinary columns and 37 with split columns, reset recovers in one edge, and the cell holds its rows under
 mismatch. It still places well above the 28 sites that the area row needs, and C1 is far
 from Eq. (1). Both are explained below.
 
@@ -125,16 +125,18 @@ leave C high at the release, which the first duty forbids.
 Placement
 ---------
 
-The placement that ``place.py`` finds for the schematic is 24 columns and 19.68 um, 41
-sites. It is the "place:" line of ``python -m gd8.build gd8_dffr_1``. Its routing leaves
-54 clashes after negotiation at that width, no window around them finds a routing, and
-after the columns open twice the build stops with "work 120.08 is past the budget of 120
-units before routing", after 1050 s on one core at 522b550. The area row allows 32 sites,
-the width of sg13g2_dfrbp_1's own layout, and the plan holds the placement to 28 so that
-routing may open four Metal2 pitches.
+The placement that ``place.py`` finds for the schematic is 20 columns and 17.76 um, 37
+sites, with four split columns, each a PMOS and an NMOS finger on different gates. Without
+split columns it is 24 columns and 19.68 um, 41 sites. The width bound that the build
+prints before placing is 27 sites. These are the "place:" lines of ``python -m gd8.build
+gd8_dffr_1`` at 257974f. Its routing leaves 46 clashes after negotiation at 37 sites and 52
+at 41 sites, no window around them finds a routing, and the build stops with "work 120.21
+is past the budget of 120 units before routing" after 960 s on one core. The area row
+allows 32 sites, the width of sg13g2_dfrbp_1's own layout, and the plan holds the
+placement to 28 so that routing may open four Metal2 pitches.
 
-A column holds one PMOS and one NMOS finger that share a gate net and a length. Eleven of
-the 24 columns hold only one finger, because its gate net has no partner of the other
+An ordinary column holds one PMOS and one NMOS finger that share a gate net and a length. Eleven of
+the 24 ordinary columns hold only one finger, because its gate net has no partner of the other
 kind at that length. They are four of P1, P2, XD1P, XS5 and XS6 on CLK, the second finger
 of P5, N1, N2, C1, XD2P, XD2N and XS9. Long gates widen their columns, and C1 alone takes
 about 2.9 um.
@@ -170,8 +172,8 @@ saves two sites and meets the same rows.
 Two things keep the cell above 28 sites. The master needs a C1 of 22 to 24 fF and a wide
 P5 to develop its swing in the settled state at these low widths (section Headroom), and
 the slave needs a delayed clock and a latch, where a static flip-flop shares its clock
-inverters between its two latches. Split columns, which the generator does not offer yet,
-would let several of the single fingers share columns.
+inverters between its two latches. Split columns let four pairs of the single fingers
+share columns, which saves four sites.
 
 Headroom and Eq. (1)
 --------------------
@@ -633,7 +635,7 @@ history row.
 Not met, and what was tried
 ---------------------------
 
-``dffr_area`` needs the placement at 28 sites, and it is 41. The section Placement lists
+``dffr_area`` needs the placement at 28 sites, and it is 37. The section Placement lists
 the smaller variants and why they failed. We see no way to 28 sites with this master at
 the stated widths and the current placer.
 

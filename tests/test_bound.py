@@ -108,6 +108,20 @@ def test_two_single_fingers_share_a_split_column(tmp_path, tech, template):
     assert len(alone.columns) == 2 and alone.width > placed.width
 
 
+def test_transmission_gate_halves_leave_their_columns(tech, template):
+    cell, columns = columns_of(ROOT / "tests" / "cases" / "mux2_tg.spice", template)
+    offers = place.split_offers(columns, tech, template)
+    halves = {(c.p.name, c.n.name) for c in offers if c.split and c.p is not None and c.n is not None
+              and {c.p.source, c.p.drain} == {c.n.source, c.n.drain}}
+    assert halves == {("XT0P", "XT0N"), ("XT1P", "XT1N")}
+
+    placed = place.place(columns, cell.ports, tech, template, log=lambda text: None)
+    used = {(p.column.p.name, p.column.n.name) for p in placed.columns if p.column.split}
+    assert used == halves
+    names = sorted(f.name for p in placed.columns for f in (p.column.n, p.column.p) if f is not None)
+    assert names == sorted(d.name for d in cell.devices)
+
+
 def test_no_split_column_past_the_pad_limit(tmp_path, tech, template):
     path = write(tmp_path, "wide", [
         ["A", "B", "X", "Y", "VDD", "VSS"],

@@ -11,6 +11,7 @@ from gd8.candidates import Candidate, masks
 from gd8.grid import Element, RoutingError
 
 CASES = Path(__file__).resolve().parent / "cases"
+FIXTURES = Path(__file__).resolve().parent / "fixtures"
 
 
 def toy(tech, elements, nets):
@@ -117,13 +118,12 @@ def test_inverter_pins_keep_two_access_points(tech, template, inverter, pin):
 # windows
 
 def test_infeasible_selection_goes_to_a_window(tech, template, tmp_path):
-    # inv_2's shared output column crosses the input's only way between its two gates,
-    # and negotiation leaves that clash for a window to settle
-    lines, _ = build.build_cell("inv_2", tmp_path, tech, template, CASES)
+    # negotiation leaves one clash in this fixture for a window to settle
+    lines, _ = build.build_cell("wide_pullup_long_channel", tmp_path, tech, template, FIXTURES)
 
     assert "route selection: INFEASIBLE, objective None, work 0.00" in lines
     assert any(line.startswith("route window") and "OPTIMAL" in line for line in lines)
-    assert (tmp_path / "gds" / "inv_2.gds").exists()
+    assert (tmp_path / "gds" / "wide_pullup_long_channel.gds").exists()
 
 
 def test_window_without_a_routing_fails_and_writes_nothing(tech, template, tmp_path, monkeypatch):
@@ -140,8 +140,9 @@ def test_window_without_a_routing_fails_and_writes_nothing(tech, template, tmp_p
 # work budget
 
 def test_cell_past_its_budget_fails_by_name(tech, template, tmp_path):
-    with pytest.raises(build.BuildError, match=r"^inv_2: work [\d.]+ is past the budget of 0.05 units"):
-        build.build_cell("inv_2", tmp_path, tech, template, CASES, budget=0.05)
+    message = r"^wide_pullup_long_channel: work [\d.]+ is past the budget of 0.05 units"
+    with pytest.raises(build.BuildError, match=message):
+        build.build_cell("wide_pullup_long_channel", tmp_path, tech, template, FIXTURES, budget=0.05)
 
     assert not list(tmp_path.rglob("*.gds"))
 

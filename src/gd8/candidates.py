@@ -234,6 +234,14 @@ class Router:
                 if elements[index].key[0] == "pad":
                     padded.add(node if node[0] == "gate" else back)
                 node = back
+
+        # A pin on gates that poly jumpers alone join still needs a contact to Metal1.
+        if net in problem.ports and all(t[0] == "gate" for t in found) and not padded:
+            pads = sorted((cost(i, end), i) for gate in sorted(tree) if gate[0] == "gate"
+                          for end, i in self.arcs.get(gate, []) if elements[i].key[0] == "pad" and open_to(i, end))
+            if not pads:
+                return None
+            take(pads[0][1])
         return frozenset(taken)
 
 

@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 from ortools.sat.python import cp_model
 
 from gd8.devices import KINDS, band, contact_tracks
-from gd8.netlist import SUPPLIES, split_column
+from gd8.netlist import SUPPLIES, Column, split_column
 
 
 class PlacementError(Exception):
@@ -110,22 +110,48 @@ def split_pads(p_width, n_width, tech, template):
     return result
 
 
-def split_offers(columns, tech, template):
-    """Split columns that placement may use, as (PMOS column, NMOS column, split column).
+def fingers_of(column):
+    return [f for f in (column.n, column.p) if f is not None]
 
-    Only single-finger columns pair, and only where both gate contacts fit.
+
+def split_offers(columns, tech, template):
+    """Single-finger columns and split columns that placement may use beside the ordinary ones.
+
+    Two single-finger columns pair where both gate contacts fit. A PMOS and an NMOS finger
+    on the same two diffusion nets, such as the halves of a transmission gate, may also
+    leave their ordinary columns to pair, and their partners are then offered alone.
     """
+    singles = [c for c in columns if (c.n is None) != (c.p is None)]
     offers = []
-    for i, p_column in enumerate(columns):
-        if p_column.p is None or p_column.n is not None:
-            continue
-        for j, n_column in enumerate(columns):
-            if n_column.n is None or n_column.p is not None:
-                continue
+    matched = set()
+    for p_column in columns:
+        for n_column in columns:
             p, n = p_column.p, n_column.n
-            if split_pads(p.width, n.width, tech, template):
-                offers.append((i, j, split_column(p, n)))
-    return offers
+            if p is None or n is None or p_column is n_column or p.gate == n.gate:
+                continue
+            if {p.source, p.drain} != {n.source, n.drain} or not split_pads(p.width, n.width, tech, template):
+                continue
+            offers.append(split_column(p, n))
+            matched |= {(p.name, "p"), (n.name, "n")}
+            for column in (p_column, n_column):
+                for finger in fingers_of(column):
+                    if len(fingers_of(column)) == 2 and finger not in (p, n):
+                        single = Column(gate=finger.gate, length=finger.length, **{finger.kind: finger})
+                        if all(fingers_of(c) != [finger] for c in singles):
+                            singles.append(single)
+    for p_single in singles:
+        for n_single in singles:
+            p, n = p_single.p, n_single.n
+            if p is None or n is None or p_single.n is not None or n_single.p is not None:
+                continue
+            if (p.name, n.name) in {(o.p.name, o.n.name) for o in offers}:
+                continue
+            if p.gate == n.gate and p.length == n.length:
+                offers.append(Column(gate=p.gate, length=p.length, n=n, p=p))
+            elif split_pads(p.width, n.width, tech, template):
+                offers.append(split_column(p, n))
+    extra = [c for c in singles if all(c is not d for d in columns)]
+    return extra + offers
 
 
 def terminal_counts(columns, ports):
@@ -211,10 +237,10 @@ def gap_tables(nodes, counts, spacing, template, apart=frozenset()):
 
 @dataclass
 class Nodes:
-    """The columns that placement may use: every column, and the split columns on offer.
+    """The columns that placement may use: every column, and the columns on offer beside them.
 
-    A single-finger column is placed either alone or inside exactly one split column that
-    holds it, so each is covered by a group of nodes of which one is used.
+    Every finger is covered by exactly one used node, so each finger with more than one
+    node that holds it makes a group of which one is used.
     """
 
     columns: list
@@ -223,21 +249,14 @@ class Nodes:
 
     @classmethod
     def of(cls, columns, tech, template, split=True):
-        nodes = list(columns)
-        groups = {}
-        apart = set()
-        for p_index, n_index, column in (split_offers(columns, tech, template) if split else []):
-            node = len(nodes)
-            nodes.append(column)
-            for single in (p_index, n_index):
-                groups.setdefault(single, [single]).append(node)
-                apart |= {(single, node), (node, single)}
-        for group in groups.values():
-            for a in group[1:]:
-                for b in group[1:]:
-                    if a != b:
-                        apart.add((a, b))
-        return cls(columns=nodes, groups=sorted(groups.values()), apart=frozenset(apart))
+        nodes = list(columns) + (split_offers(columns, tech, template) if split else [])
+        holders = {}
+        for index, column in enumerate(nodes):
+            for finger in fingers_of(column):
+                holders.setdefault((finger.name, finger.kind), []).append(index)
+        groups = sorted(group for group in holders.values() if len(group) > 1)
+        apart = {(a, b) for group in groups for a in group for b in group if a != b}
+        return cls(columns=nodes, groups=groups, apart=frozenset(apart))
 
     def optional(self):
         return sorted({i for group in self.groups for i in group})
@@ -305,7 +324,7 @@ def width_bound(columns, ports, tech, template, split=True):
 
     Every column but the last pays at least its cheapest gap to any column that may follow
     it, and every column but the first its cheapest gap from any that may come before. A
-    split column pays half of its gap for each of the two fingers it takes in. The two
+    column on offer pays its gap in equal parts for the fingers it takes in. The two
     cheapest end extents close the row.
     """
     if not columns:
@@ -331,11 +350,10 @@ def width_bound(columns, ports, tech, template, split=True):
             cheapest[here] = min(cheapest.get(here, gap), gap)
         for i in range(len(nodes.columns)):
             cheapest.setdefault(i, 0)
-        grouped = {i for group in nodes.groups for i in group}
+        grouped = set(nodes.optional())
         total = sum(gap for i, gap in cheapest.items() if i not in grouped)
         for group in nodes.groups:
-            single, options = group[0], group[1:]
-            total += min([cheapest[single]] + [cheapest[i] / 2 for i in options])
+            total += min(cheapest[i] / len(fingers_of(nodes.columns[i])) for i in group)
         total -= max(cheapest.values())
         best = max(best, total + ends[0] + ends[1])
 

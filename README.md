@@ -71,7 +71,7 @@ Python 3.11 or newer with `venv` is needed for the generator and the characteris
 
 Widths and areas are the LEF sizes that `make` writes, and the Liberty gives the same areas. `doc/template.rst` describes the row.
 
-gd8_dffr_1, the rising-edge D flip-flop with asynchronous reset, exists as a schematic, `cells/gd8_dffr_1.spice`, and has no layout yet. The placement step of `python -m gd8.build gd8_dffr_1` puts its 36 devices in 41 sites, above the area row. `doc/master.rst` explains its master, sense stage, latch and reset, and gives every figure of the master rows on the schematic. The other flip-flops of the plan, the buffer and the tie cells are not built yet, and `signoff/pending` lists them.
+gd8_dffr_1, the rising-edge D flip-flop with asynchronous reset, exists as a schematic, `cells/gd8_dffr_1.spice`, and has no layout yet. The placement step of `python -m gd8.build gd8_dffr_1` puts its 36 devices in 37 sites with split columns, above the area row. `doc/master.rst` explains its master, sense stage, latch and reset, and gives every figure of the master rows on the schematic. The other flip-flops of the plan, the buffer and the tie cells are not built yet, and `signoff/pending` lists them.
 
 ## Benches
 
