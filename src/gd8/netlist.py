@@ -56,10 +56,6 @@ class Column:
             return [(tuple(k for k in ("n", "p") if self.row(k) is not None), self.gate, self.length)]
         return [(("n",), self.n.gate, self.n.length), (("p",), self.p.gate, self.p.length)]
 
-    def length_of(self, kind):
-        finger = self.row(kind)
-        return self.length if finger is None else finger.length
-
 
 def split_column(p, n):
     """A column whose P and N fingers have different gates, with the poly cut between the bands."""

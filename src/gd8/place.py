@@ -3,7 +3,8 @@
 Neighbouring fingers share a diffusion where their facing terminals are on one net, which
 saves a contact and a diffusion break. The model is a Hamiltonian path over the columns
 (AddCircuit with a dummy end node) whose arcs carry the gap that their orientations need.
-It first minimises the cell width, then keeps that width, adds the gate positions and
+Split columns on offer are optional nodes, left out by a self-loop, and every finger is
+placed in exactly one column. It first minimises the cell width, then keeps that width, adds the gate positions and
 minimises the summed horizontal span of every net, starting from the first solution.
 """
 
@@ -123,7 +124,6 @@ def split_offers(columns, tech, template):
     """
     singles = [c for c in columns if (c.n is None) != (c.p is None)]
     offers = []
-    matched = set()
     for p_column in columns:
         for n_column in columns:
             p, n = p_column.p, n_column.n
@@ -132,7 +132,6 @@ def split_offers(columns, tech, template):
             if {p.source, p.drain} != {n.source, n.drain} or not split_pads(p.width, n.width, tech, template):
                 continue
             offers.append(split_column(p, n))
-            matched |= {(p.name, "p"), (n.name, "n")}
             for column in (p_column, n_column):
                 for finger in fingers_of(column):
                     if len(fingers_of(column)) == 2 and finger not in (p, n):
@@ -387,7 +386,7 @@ def place(columns, ports, tech, template, work_limit=20.0, seed=1, log=print, sp
     span = sum(2 * end_extent(spacing, c, template) + spacing.broken + c.length * 2 for c in columns)
     tables = gap_tables(nodes.columns, counts, spacing, template, nodes.apart)
     if len(nodes.columns) > len(columns):
-        log(f"place: {len(nodes.columns) - len(columns)} split columns on offer")
+        log(f"place: {len(nodes.columns) - len(columns)} columns on offer beside the ordinary ones")
 
     def build_model():
         model = cp_model.CpModel()

@@ -18,6 +18,7 @@ from gd8.tech import UNIT_NM
 from gd8.selection import ACCESS_CAP, ACCESS_REWARD, MIN_ACCESS
 
 CUT_ROUNDS = 30
+CUT_WORK = 5.0
 
 
 class WindowFailed(Exception):
@@ -320,7 +321,11 @@ def window(problem, held, spans, work_limit, seed=1, log=print, hint=(), release
         if rounds >= CUT_ROUNDS:
             raise WindowFailed(f"cuts did not settle after {rounds} rounds", total_work)
         cuts += new_cuts
-        work_limit = max(work_limit - solver.deterministic_time, 1.0)
+        # The next round starts from this one, which the new cuts touch only near their faults.
+        # A first round that searched to its limit would leave the cuts nothing to work with,
+        # so each further round has at least CUT_WORK.
+        work_limit = max(work_limit - solver.deterministic_time, CUT_WORK)
+        hint = {key for key, value in chosen.items() if value}
 
     return used, total_work, name, rounds
 
