@@ -91,7 +91,7 @@ tables that the placement uses. Each row alone holds the same fingers however th
 pair, and its fingers and its two ends form a cycle, so the least assignment of a
 successor to every finger (the Hungarian method) bounds the row. Over whole columns, every
 column but the last pays at least its cheapest gap to any column that may follow it, and
-a split column pays half of that for each of its two fingers. Neither estimate calls the
+a column on offer pays that in equal parts for the fingers it holds. Neither estimate calls the
 solver, and both take well under a second.
 
 Routing demand
@@ -167,8 +167,10 @@ A cell is routed in three steps.
    freeing only the nets at fault, then those nets over the whole cell, then every net
    in wider spans, and last the whole cell. The window model is the element model that
    routed whole cells before: an integer flow joins each net's terminals, and minimum
-   area and spacing faults inside a net come back as cuts for further rounds. It also
-   holds the two access points of every pin, by the same definition.
+   area and spacing faults inside a net come back as cuts for further rounds. Each
+   further round starts from the last one and has at least 5 units of work, even where
+   the first round searched to the window's limit. The window also holds the two access
+   points of every pin, by the same definition.
 
 Every constraint is tagged with the kit rule it encodes, so that a test can remove
 exactly one.
@@ -235,7 +237,7 @@ Benchmark
 
 ``make bench-generator`` builds every case alone on one core and writes
 ``reports/generator.csv``. The figures below come from that file, written by
-``python -m gd8.benchmark --jobs 6`` on commit 257974f, six builds at once, each pinned to a
+``python -m gd8.benchmark --jobs 6`` on commit f4f7704, six builds at once, each pinned to a
 core of its own. The earlier figures come from the same benchmark run on commit 522b550,
 before split columns, poly jumpers, horizontal Metal2 and the vertical Metal1 at gate
 contacts, with four builds at once. Work is CP-SAT's deterministic work for placement and
@@ -262,7 +264,7 @@ placement the build made, before any spreading.
      - 1.44 um
      - 1.44 um
      - 0.0, 2.0 s
-     - 0.0, 1.9 s
+     - 0.0, 2.2 s
    * - inv_2
      - 2
      - 1.92 um
@@ -270,7 +272,7 @@ placement the build made, before any spreading.
      - 1.92 um
      - 1.92 um
      - 2.5, 19.9 s
-     - 9.3, 61.0 s
+     - 0.0, 2.8 s
    * - inv_4
      - 2
      - 2.88 um
@@ -278,7 +280,7 @@ placement the build made, before any spreading.
      - 2.88 um
      - 2.88 um
      - 0.0, 2.9 s
-     - 0.8, 8.5 s
+     - 0.0, 3.5 s
    * - buf_4
      - 4
      - 3.36 um
@@ -286,7 +288,7 @@ placement the build made, before any spreading.
      - 3.36 um
      - 3.36 um
      - 27.1, 178 s
-     - 29.0, 154 s
+     - 46.7, 274 s
    * - gd8_cross_2
      - 4
      - 1.92 um
@@ -294,7 +296,7 @@ placement the build made, before any spreading.
      - 3.36 um
      - 2.88 um
      - 20.1, 95.4 s
-     - 28.7, 126 s
+     - 28.7, 120 s
    * - latch_keeper
      - 13
      - 7.68 um
@@ -302,13 +304,13 @@ placement the build made, before any spreading.
      - 10.08 um
      - 8.16 um
      - 0.5, 7.9 s
-     - 44.6, 259 s
+     - 28.5, 156 s
    * - dff_static
      - 26
      - 8.16 um
      - 10.56 um
      - no layout, 878 s
-     - no layout, 898 s
+     - no layout, 808 s
      -
      -
    * - mux2_tg
@@ -316,7 +318,7 @@ placement the build made, before any spreading.
      - 2.88 um
      - 3.36 um
      - not built
-     - no layout, 572 s
+     - no layout, 568 s
      -
      -
    * - dffr_shaped
@@ -324,7 +326,7 @@ placement the build made, before any spreading.
      - 16.32 um
      - 22.08 um
      - not built
-     - no layout, 995 s
+     - no layout, 916 s
      -
      -
    * - dffr_gate_c
@@ -332,7 +334,7 @@ placement the build made, before any spreading.
      - 14.40 um
      - 18.24 um
      - not built
-     - no layout, 1131 s
+     - no layout, 989 s
      -
      -
    * - four_stack_inverter
@@ -342,7 +344,7 @@ placement the build made, before any spreading.
      - 7.68 um
      - 6.24 um
      - 80.3, 453 s
-     - 42.2, 230 s
+     - 46.2, 256 s
    * - long_channel_oai
      - 6
      - 4.80 um
@@ -350,13 +352,13 @@ placement the build made, before any spreading.
      - 8.64 um
      - 4.80 um
      - 78.3, 430 s
-     - 0.0, 5.1 s
+     - 0.0, 5.6 s
    * - long_channel_stack
      - 8
      - 6.24 um
      - 6.24 um
      - no layout, 644 s
-     - no layout, 588 s
+     - no layout, 512 s
      -
      -
    * - oai_buffered
@@ -364,7 +366,7 @@ placement the build made, before any spreading.
      - 6.24 um
      - 6.72 um
      - no layout, 662 s
-     - no layout, 666 s
+     - no layout, 544 s
      -
      -
    * - or3_stacked
@@ -374,7 +376,7 @@ placement the build made, before any spreading.
      - no layout, 773 s
      - 12.48 um
      -
-     - 90.3, 500 s
+     - 90.3, 412 s
    * - six_stack_nand
      - 12
      - 6.72 um
@@ -382,7 +384,7 @@ placement the build made, before any spreading.
      - no layout, 708 s
      - 12.96 um
      -
-     - 83.9, 448 s
+     - 83.9, 387 s
    * - mixed_series_twelve
      - 12
      - 3.84 um
@@ -390,7 +392,7 @@ placement the build made, before any spreading.
      - no layout, 544 s
      - 4.32 um
      -
-     - 20.2, 87.8 s
+     - 20.2, 69.1 s
    * - wide_long_channel_stack
      - 12
      - 9.12 um
@@ -398,7 +400,7 @@ placement the build made, before any spreading.
      - 14.40 um
      - 9.12 um
      - 112.3, 730 s
-     - 3.5, 26.5 s
+     - 3.5, 21.2 s
    * - wide_pullup_long_channel
      - 10
      - 7.68 um
@@ -406,7 +408,7 @@ placement the build made, before any spreading.
      - no layout, 612 s
      - 7.68 um
      -
-     - 6.5, 51.3 s
+     - 6.5, 38.4 s
    * - dffr_master
      - 11
      - 6.24 um
@@ -414,13 +416,13 @@ placement the build made, before any spreading.
      - no layout, 643 s
      - 13.92 um
      -
-     - 68.5, 374 s
+     - 68.5, 301 s
    * - dffr_master_core
      - 10
      - 4.32 um
      - 5.76 um
      - no layout, 734 s
-     - no layout, 621 s
+     - no layout, 480 s
      -
      -
    * - dffr_sense
@@ -428,26 +430,32 @@ placement the build made, before any spreading.
      - 6.72 um
      - 9.60 um
      - no layout, 664 s
-     - no layout, 590 s
+     - no layout, 446 s
      -
      -
 
 
-Fourteen of 22 cases lay out where nine did, and the summed wall time fell from 146 to
-140 minutes. Five fixtures lay out for the first time, dffr_master among them at 29
+Fourteen of 22 cases lay out, where nine of 19 did, and the summed wall time fell from 146
+to 122 minutes. Five fixtures lay out for the first time, dffr_master among them at 29
 sites, and every cell that laid out before lays out again, none of them wider.
-long_channel_oai came down from 8.64 to 4.80 um and from 430 s to 5 s, and
-wide_long_channel_stack from 14.40 to 9.12 um and from 730 s to 27 s. latch_keeper and
-gd8_cross_2 are narrower by four and one sites, but latch_keeper now takes 259 s where it
-took 8 s, because its split placement routes only in a window. inv_2 is three times
-slower than before, with the same width.
+long_channel_oai came down from 8.64 to 4.80 um and from 430 s to 6 s, and
+wide_long_channel_stack from 14.40 to 9.12 um and from 730 s to 21 s. latch_keeper and
+gd8_cross_2 are narrower by four sites and one, but latch_keeper now takes 156 s where it
+took 8 s, because its split placement routes only in a window, and buf_4 takes 275 s where
+it took 178 s. The three new cases find no layout.
 
 signoff's drc, lvs, lef and abutment checks pass on every benchmark layout that is not in
 ``make tap-corners``, by ``signoff run tests/cases/benchmark.toml --only
 drc,lvs,lef,abutment`` and ``signoff run tests/cases/latch_keeper.toml --only
-drc,lvs,lef,abutment`` on the layouts of this run. The levers were not measured one at a
-time across the benchmark. On long_channel_oai, built again with one lever taken out at a
-time, only the removal of horizontal Metal2 lost the layout.
+drc,lvs,lef,abutment`` on the layouts of this run.
+
+We did not measure the levers one at a time across the benchmark. Built again at 257974f
+with one lever taken out at a time, long_channel_oai lost its layout without horizontal
+Metal2 and kept 4.80 um without any of the others, and mixed_series_twelve came out at
+5.28 um instead of 4.32 um without horizontal Metal2, without poly jumpers or without the
+vertical Metal1 at gate contacts, and at 4.32 um without split columns. dffr_master
+without split columns laid out at the same 13.92 um in 44 s, where the build that tries
+split columns first took 374 s in that run.
 
 Known misses
 ------------
@@ -472,15 +480,18 @@ cases among them that ``make case`` builds. Each ran out of its budget of 120 un
      - 33
      - Shaped like gd8_dffr_1 with N4 under P5 and C1 at 4 x 1 um. Four split columns put
        it at 21.12 um (44 sites), where 54 clashes are left, and placed again without them
-       at 22.08 um it leaves 22. The bound is 16.32 um.
+       at 22.08 um it leaves 21. The bound is 16.32 um.
    * - ``dffr_gate_c.spice``
      - 37
      - gd8_dffr_1 with the gate-C column. Three split columns keep it at 18.24 um
        (38 sites) and leave 34 and 42 clashes, and placed without them it leaves 33.
    * - ``mux2_tg.spice``
      - 8
-     - The transmission-gate mux, 4 columns at 3.36 um with no split column on offer,
-       since every column holds both rows. One to five clashes are left at three widths.
+     - The transmission-gate mux. Its transmission-gate halves pair in two split columns
+       at 3.36 um, which align A0 and A1 in both rows but cross S and S_B between the two
+       columns. Four and then one clash are left at two widths, and placed without them it
+       leaves one to five at three widths. A window over the whole cell at 4.80 um found a
+       routing only after 80 units of work, more than a cell's budget leaves it.
    * - ``long_channel_stack.spice``
      - 8
      - Folded stacks at L = 0.30 um, 8 columns at 6.24 um. One or two clashes are left at

@@ -35,7 +35,7 @@ A case that finds no layout fails the target unless `tests/cases/misses` lists i
 
 `make picture` draws `doc/gd8_inv_1.png` and `doc/pin_access_inv_1.png` again.
 
-`make bench-generator` builds the library's logic cells, the cases in `tests/cases/` and the random gates and flip-flop parts in `tests/fixtures/`, each alone on one core, and writes `reports/generator.csv` with the width, work, rounds, wall time and result of each, and the commit. Its builds took 140 minutes of wall time in all at 257974f, summed over `reports/generator.csv`, and `BENCH_JOBS=N` runs N builds at once, each on a core of its own. The fixtures were copied unchanged from the plan's generator cases, and their README says how they were drawn.
+`make bench-generator` builds the library's logic cells, the cases in `tests/cases/` and the random gates and flip-flop parts in `tests/fixtures/`, each alone on one core, and writes `reports/generator.csv` with the width, work, rounds, wall time and result of each, and the commit. Its builds took 122 minutes of wall time in all at f4f7704, summed over `reports/generator.csv`, and `BENCH_JOBS=N` runs N builds at once, each on a core of its own. The fixtures were copied unchanged from the plan's generator cases, and their README says how they were drawn. After a benchmark run, `signoff run tests/cases/benchmark.toml --only drc,lvs,lef,abutment` judges the benchmark's layouts that `make tap-corners` and `make case` do not, and its list names the ones that laid out at f4f7704.
 
 CI runs `.ci/run` from a fresh clone. It installs what is missing, then runs `make cells`, `make characterise`, `make block` and `make test`, and prints the time of each stage.
 
