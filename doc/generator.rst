@@ -441,7 +441,7 @@ sites, and every cell that laid out before lays out again, none of them wider.
 long_channel_oai came down from 8.64 to 4.80 um and from 430 s to 6 s, and
 wide_long_channel_stack from 14.40 to 9.12 um and from 730 s to 21 s. latch_keeper and
 gd8_cross_2 are narrower by four sites and one, but latch_keeper now takes 156 s where it
-took 8 s, because its split placement routes only in a window, and buf_4 takes 275 s where
+took 8 s, because its split placement routes only in a window, and buf_4 takes 274 s where
 it took 178 s. The three new cases find no layout.
 
 signoff's drc, lvs, lef and abutment checks pass on every benchmark layout that is not in
