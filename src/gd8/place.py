@@ -331,8 +331,8 @@ def width_bound(columns, ports, tech, template, split=True):
     spacing = Spacing.from_rules(tech, template)
     counts = terminal_counts(columns, ports)
     nodes = Nodes.of(columns, tech, template, split)
+    # the ordinary columns come first among the nodes and share no finger, so their gaps are in this table too
     tables = gap_tables(nodes.columns, counts, spacing, template, nodes.apart)
-    tables_base = gap_tables(columns, counts, spacing, template)
     ends = sorted(end_extent(spacing, c, template) for c in nodes.columns)
     if len(columns) == 1:
         return 2 * ends[0]
@@ -368,7 +368,7 @@ def width_bound(columns, ports, tech, template, split=True):
             reach = columns[i].row(kind).length // 2 + edge
             cost[a][size - 1] = cost[size - 1][a] = reach
             for b, j in enumerate(members):
-                cost[a][b] = min(tables_base[(i, j)][1][kind].values()) if i != j else FORBIDDEN
+                cost[a][b] = min(tables[(i, j)][1][kind].values()) if i != j else FORBIDDEN
         cost[size - 1][size - 1] = FORBIDDEN
         if members:
             best = max(best, assignment(cost))
