@@ -125,8 +125,10 @@ case: $(CELLS_STAMP)
 	[ -z "$$failed" ]
 
 # Generator benchmark
-# Builds the library's logic cells, the cases and the fixtures, each alone on one core,
-# and writes reports/generator.csv. BENCH_JOBS builds run at once, each on its own core.
+# Builds the library's logic cells, the cases, the fixtures and eight of the kit's own
+# cells, each alone on one core, and writes reports/generator.csv. The kit cells are read
+# from the kit's SPICE file in place and laid out under build/benchmark only. BENCH_JOBS
+# builds run at once, each on its own core.
 BENCH_JOBS ?= 1
 
 bench-generator: $(VENV_STAMP) | kit

@@ -150,7 +150,10 @@ A cell is routed in three steps.
    another net uses, or that sits under a spacing rule from one, may still be taken at a
    price, which rises with each pass for every element still in dispute, for up to 40
    passes. A pin net adds spurs to two Via1 landings whose Metal2 stripe the other nets
-   leave clear. Each route is mended within its net, where a filler closes a gap under a
+   leave clear, and each landing then holds the elements that would take its access point
+   (those whose Via1 crowds its cut, and those whose Metal2 crowds every one of its
+   stripes), so that another net taking one is in dispute with the pin as if it had taken
+   the pin's own wire. Each route is mended within its net, where a filler closes a gap under a
    spacing rule and a growing edge brings an island up to its minimum area, and a route
    that cannot be mended raises the price of its own elements around the fault. The
    last six distinct routes of each net, its route around the others' final routes, and
@@ -167,10 +170,20 @@ A cell is routed in three steps.
    freeing only the nets at fault, then those nets over the whole cell, then every net
    in wider spans, and last the whole cell. The window model is the element model that
    routed whole cells before: an integer flow joins each net's terminals, and minimum
-   area and spacing faults inside a net come back as cuts for further rounds. Each
-   further round starts from the last one and has at least 5 units of work, even where
-   the first round searched to the window's limit. The window also holds the two access
-   points of every pin, by the same definition.
+   area and spacing faults inside a net come back as cuts for further rounds. The first
+   round stops at its first routing, which may take all of the window's work, and then
+   improves on it for 5 units, starting from it. Each further round starts from the whole
+   of the last solution and has 5 units. An island under its minimum area counts as
+   grown only by an element that shares a grid node with it, and a cut that comes back
+   ends the window. A window whose first round spends all its work without a routing
+   ends the steps at that width, because in our benchmark runs no wider window found a
+   routing where a narrower one had spent its work in vain. The window also holds the two access points
+   of every pin, by the same definition.
+
+Holding the access points makes most cells route sooner, and some at a smaller width,
+but a few cells route only without it. So where the three steps find no routing at a
+width, they run once more on candidates negotiated without holding access points, with
+what is left of the work, before the columns are opened.
 
 Every constraint is tagged with the kit rule it encodes, so that a test can remove
 exactly one.
@@ -227,10 +240,18 @@ hash seeds (``tests/test_build.py``).
 
 ``make`` builds the cells in parallel, one process each and as many at once as the
 machine has cores, and prints the summed work of all cells. A solve that ends without a
-proven optimum keeps its best layout and says so in ``build/log/CELL.log``, which the
-build writes line by line as it goes, so that a build stopped midway still leaves its
-log. A build that
-finds no layout fails, and leaves no GDS and no LEF behind.
+proven optimum keeps its best layout and says so in ``build/log/CELL.log``. The build
+writes that log line by line as it goes and prints each line with the cell's name, so a
+build that runs for minutes shows where it is and one that is stopped still leaves its
+log. A build that finds no layout fails, and leaves no GDS and no LEF behind.
+
+A device that folds into more fingers than the widest cell could hold is refused before
+placement, with a message that names it. The widest cell is 128 sites (61.44 um), and
+each finger needs at least its gate length and Gat.b, so a 500 um NMOS, which folds
+into 650 fingers, is refused at once instead of searching for minutes.
+
+``--netlist FILE`` reads the cells from one SPICE file of many subcircuits, such as the
+kit's own, instead of one file per cell in ``--cells-dir``.
 
 Benchmark
 ---------

@@ -44,3 +44,43 @@ def test_unreachable_terminal_has_no_route():
     problem = chain()
     problem.terminals["A"] = [STRIPS[0], STRIPS[2], ("strip", 3)]
     assert Router(problem).connect("A", lambda index: 0) is None
+
+
+# access points that a pin's landings hold
+
+def landed(template, stripes):
+    """A landing of pin A, with element 1 crowding its cut and elements 2 and 3 in its stripes."""
+    land = Element(key=("land", 480, 3), kind="land", shapes={}, ends=(("n1", 480, 3),))
+    elements = [land] + [Element(key=("v2", k), kind="edge", shapes={}, ends=(("n2", k, 0), ("n2", k, 1)))
+                         for k in (1, 2, 3)]
+    board = grid.Grid.__new__(grid.Grid)
+    board.elements = elements
+    board.template = template
+    problem = grid.Problem(
+        grid=board, nets=["A", "B"], ports=["A"], relations=[], terminals={}, fixed_net={}, strip_nodes={},
+        allowed={i: {"A", "B"} for i in range(len(elements))}, node_index={},
+        index_of={e.key: i for i, e in enumerate(elements)},
+    )
+    table = {(480, template.tracks[3]): (frozenset({1}), stripes)}
+    return Router(problem, table)
+
+
+@pytest.mark.parametrize("stripes", [[frozenset({2, 3}), frozenset({2})], [frozenset({2}), frozenset({2, 3})]],
+                         ids=["wider first", "narrower first"])
+def test_landing_holds_what_would_take_its_access_point(template, stripes):
+    router = landed(template, stripes)
+
+    router.reserve([0], "A", 1)
+
+    assert [router.clashes(i, "B") for i in (1, 2, 3)] == [1, 1, 0]
+    assert [router.clashes(i, "A") for i in (1, 2, 3)] == [0, 0, 0]
+    router.reserve([0], "A", -1)
+    assert [router.clashes(i, "B") for i in (1, 2, 3)] == [0, 0, 0]
+
+
+def test_route_without_landings_holds_nothing(template):
+    router = landed(template, [frozenset({2})])
+
+    router.reserve([1, 2, 3], "A", 1)
+
+    assert [router.clashes(i, "B") for i in range(4)] == [0, 0, 0, 0]

@@ -117,3 +117,36 @@ def test_columns_pair_by_gate(tmp_path, template):
     for column in result:
         assert column.n.gate == column.p.gate == column.gate
         assert column.n.kind == "n" and column.p.kind == "p"
+
+
+# library files of many subcircuits
+
+@pytest.mark.parametrize("first, second", [(INVERTER, NAND.replace("gd8_test_1", "gd8_nand_1")),
+                                           (NAND.replace("gd8_test_1", "gd8_nand_1"), INVERTER)],
+                         ids=["named first", "named second"])
+def test_library_gives_the_named_subcircuit(tmp_path, first, second):
+    path = tmp_path / "library.spice"
+    path.write_text("* a library\n" + first + "\n" + second)
+
+    nand = netlist.read(path, "gd8_nand_1")
+    inverter = netlist.read(path, "gd8_test_1")
+
+    assert nand.name == "gd8_nand_1" and len(nand.devices) == 4
+    assert inverter.name == "gd8_test_1" and len(inverter.devices) == 2
+
+
+def test_library_without_the_name_fails(tmp_path):
+    path = tmp_path / "library.spice"
+    path.write_text(INVERTER + NAND.replace("gd8_test_1", "gd8_nand_1"))
+
+    with pytest.raises(NetlistError, match="no subcircuit gd8_none_1"):
+        netlist.read(path, "gd8_none_1")
+
+
+def test_library_skips_what_it_cannot_read_in_other_subcircuits(tmp_path):
+    path = tmp_path / "library.spice"
+    path.write_text(INVERTER.replace("sg13_lv_nmos", "sg13_hv_nmos") + NAND.replace("gd8_test_1", "gd8_nand_1"))
+
+    assert len(netlist.read(path, "gd8_nand_1").devices) == 4
+    with pytest.raises(NetlistError, match="model sg13_hv_nmos"):
+        netlist.read(path, "gd8_test_1")

@@ -120,3 +120,60 @@ def test_supply_on_rail_only(tech, template):
     result = route.route(geometry, tech, template, ["A", "VDD", "VSS"], work_limit=WORK, log=quiet)
 
     assert isinstance(result, Routing)
+
+
+# second negotiation, without access points held
+
+def fail_when_holding(monkeypatch, work, spans):
+    """Candidates that fail with the given work wherever access points are held."""
+    build = route.candidatesmod.build
+    reserves = []
+
+    def failing(problem, tech, template, log, reserve=True):
+        reserves.append(reserve)
+        if reserve:
+            raise RoutingError("held access points leave no routing", work, spans)
+        return build(problem, tech, template, log, reserve)
+
+    monkeypatch.setattr(route.candidatesmod, "build", failing)
+    return reserves
+
+
+def test_width_that_fails_with_access_held_is_tried_without(tech, template, monkeypatch):
+    reserves = fail_when_holding(monkeypatch, 1.5, None)
+    lines = []
+
+    result = route.route(strip_pair(tech, template, closer=0), tech, template, ["A", "B"], work_limit=WORK,
+                         log=lines.append)
+
+    assert reserves == [True, False]
+    assert "route: held access points leave no routing; negotiating again without holding access points" in lines
+    assert result.work >= 1.5
+
+
+def test_second_failure_keeps_the_work_and_faults_of_both(tech, template, monkeypatch):
+    fail_when_holding(monkeypatch, 1.5, [(0, 100)])
+    # the second negotiation fails as well, with no spans of its own
+    plain = route.candidatesmod.build
+
+    def both(problem, tech, template, log, reserve=True):
+        if not reserve:
+            raise RoutingError("no routing without them either", 2.0)
+        return plain(problem, tech, template, log, reserve)
+
+    monkeypatch.setattr(route.candidatesmod, "build", both)
+
+    with pytest.raises(RoutingError, match="no routing without them either") as failed:
+        route.route(strip_pair(tech, template, closer=0), tech, template, ["A", "B"], work_limit=WORK, log=quiet)
+
+    assert failed.value.work == 3.5
+    assert failed.value.spans == [(0, 100)]
+
+
+def test_first_failure_that_spends_the_work_is_final(tech, template, monkeypatch):
+    reserves = fail_when_holding(monkeypatch, WORK, None)
+
+    with pytest.raises(RoutingError, match="held access points"):
+        route.route(strip_pair(tech, template, closer=0), tech, template, ["A", "B"], work_limit=WORK, log=quiet)
+
+    assert reserves == [True]

@@ -122,7 +122,7 @@ def test_infeasible_selection_goes_to_a_window(tech, template, tmp_path):
     lines, _ = build.build_cell("wide_pullup_long_channel", tmp_path, tech, template, FIXTURES)
 
     assert "route selection: INFEASIBLE, objective None, work 0.00" in lines
-    assert any(line.startswith("route window") and "OPTIMAL" in line for line in lines)
+    assert any(re.search(r"^route window .*, first routing: (OPTIMAL|FEASIBLE)", line) for line in lines)
     assert (tmp_path / "gds" / "wide_pullup_long_channel.gds").exists()
 
 

@@ -19,6 +19,10 @@ SPREAD_STEPS = 4
 SPLIT_SPREAD_STEPS = 1
 SEED = 1
 
+# The widest cell the generator lays out. A device whose fingers alone need more is
+# refused before placement, which would otherwise search for minutes.
+MAX_SITES = 128
+
 # Solver work, in CP-SAT's deterministic units, that one cell may spend on placement and
 # routing together. CI builds each cell on one core of two, so the budgets of the cells
 # built there must add up to less than the build stage can hold.
@@ -46,7 +50,7 @@ def directions(cell):
     return result
 
 
-def build_cell(name, out, tech, template, cells_dir="cells", budget=WORK_BUDGET):
+def build_cell(name, out, tech, template, cells_dir="cells", budget=WORK_BUDGET, schematic=None, progress=None):
     out = Path(out)
     for folder in ("gds", "lef", "log"):
         (out / folder).mkdir(parents=True, exist_ok=True)
@@ -64,6 +68,8 @@ def build_cell(name, out, tech, template, cells_dir="cells", budget=WORK_BUDGET)
         log_lines.append(text)
         with log_path.open("a") as stream:
             stream.write(text + "\n")
+        if progress is not None:
+            progress(f"{name}: {text}")
 
     def left(stage):
         if spent >= budget:
@@ -71,7 +77,7 @@ def build_cell(name, out, tech, template, cells_dir="cells", budget=WORK_BUDGET)
         return budget - spent
 
     try:
-        cell = netlist.read(Path(cells_dir) / f"{name}.spice", name)
+        cell = netlist.read(schematic or Path(cells_dir) / f"{name}.spice", name)
         kind, cell_class = ROW_CELLS.get(name, ("logic", "CORE"))
         if kind == "tap":
             draw.tap_cell(name, tech, template, gds_path)
@@ -83,6 +89,7 @@ def build_cell(name, out, tech, template, cells_dir="cells", budget=WORK_BUDGET)
             if not cell.devices:
                 raise BuildError(f"{name}: a logic cell needs devices")
             columns = netlist.columns(cell, template)
+            refuse_wide_devices(name, cell, tech, template)
             bound = place.width_bound(columns, cell.ports, tech, template)
             bound_sites = -(-bound // template.site_width)
             log(f"place: width bound {bound_sites * template.site_width * techmod.UNIT_NM / 1000:.2f} um, {bound_sites} sites")
@@ -148,12 +155,30 @@ def build_cell(name, out, tech, template, cells_dir="cells", budget=WORK_BUDGET)
     return log_lines, spent
 
 
-def build_one(name, out, cells_dir):
+def refuse_wide_devices(name, cell, tech, template):
+    """Fails on a device whose fingers, at their least pitch, are wider than the widest cell."""
+    limit = MAX_SITES * template.site_width
+    for device in cell.devices:
+        widest = template.nmos_max_width if device.kind == "n" else template.pmos_max_width
+        fingers = len(netlist.fold(device, widest, template.contacted_width))
+        if fingers < 2:
+            continue
+        pitch = place.finger_pitch(device, tech, template)
+        if fingers * pitch > limit:
+            um = techmod.UNIT_NM / 1000
+            raise BuildError(
+                f"{name}: {device.name} folds into {fingers} fingers, at least {fingers * pitch * um:.2f} um, "
+                f"wider than the widest cell of {MAX_SITES} sites ({limit * um:.2f} um)"
+            )
+
+
+def build_one(name, out, cells_dir, schematic=None):
     """One cell in a worker process, with its own kit and template."""
     tech = techmod.load()
     template = templatemod.build(tech)
     try:
-        lines, spent = build_cell(name, out, tech, template, cells_dir)
+        lines, spent = build_cell(name, out, tech, template, cells_dir, schematic=schematic,
+                                  progress=lambda text: print(text, flush=True))
     except ERRORS as error:
         return name, None, 0.0, str(error)
     return name, lines, spent, None
@@ -166,6 +191,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="gd8.build")
     parser.add_argument("--out", default="build")
     parser.add_argument("--cells-dir", default="cells")
+    parser.add_argument("--netlist", help="a SPICE file holding the cells' subcircuits, read in place of the cells folder")
     parser.add_argument("--jobs", type=int, default=1, help="cells built at once, one worker each")
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
@@ -180,11 +206,11 @@ def main(argv=None):
     # cells in parallel, reported in the order given
     jobs = max(1, min(args.jobs, len(args.cells)))
     if jobs == 1:
-        results = [build_one(name, args.out, args.cells_dir) for name in args.cells]
+        results = [build_one(name, args.out, args.cells_dir, args.netlist) for name in args.cells]
     else:
         with ProcessPoolExecutor(max_workers=jobs) as pool:
             results = list(pool.map(build_one, args.cells, [args.out] * len(args.cells),
-                                    [args.cells_dir] * len(args.cells)))
+                                    [args.cells_dir] * len(args.cells), [args.netlist] * len(args.cells)))
     failed = 0
     total = 0.0
     for name, lines, spent, error in results:
@@ -193,8 +219,6 @@ def main(argv=None):
             print(f"gd8.build: {error}; the cell's log is in {args.out}/log", file=sys.stderr)
             continue
         total += spent
-        for line in lines:
-            print(line)
     print(f"build: {len(results) - failed} of {len(results)} cells, summed work {total:.2f} units")
     return 1 if failed else 0
 

@@ -58,6 +58,7 @@ class Router:
         self.near = {}
         self.lonely = {}
         self.total = {}
+        self.reserved = {}
 
     def occupy(self, index, net, step):
         owners = self.owners.setdefault(index, {})
@@ -71,8 +72,30 @@ class Router:
                 alone[net] = alone.get(net, 0) + step
 
     def clashes(self, index, net):
+        reserved = self.reserved.get(index, {})
         return (self.total.get(index, 0) - self.near.get(index, {}).get(net, 0)
-                + self.lonely.get(index, {}).get(net, 0))
+                + self.lonely.get(index, {}).get(net, 0)
+                + sum(count for other, count in reserved.items() if other != net))
+
+    def reserve(self, route, net, step):
+        """Holds, for the net, the elements that would take an access point from each landing of the route.
+
+        Those are the elements whose Via1 crowds the point's cut and those whose Metal2 crowds
+        every stripe of the point, so another net that takes one is in dispute with the pin.
+        """
+        elements = self.problem.elements
+        tracks = self.problem.grid.template.tracks
+        for index in route:
+            key = elements[index].key
+            if elements[index].kind != "land" or (key[1], tracks[key[2]]) not in self.table:
+                continue
+            crowd, stripes = self.table[(key[1], tracks[key[2]])]
+            blocking = set(crowd)
+            if stripes:
+                blocking |= frozenset.intersection(*stripes)
+            for other in blocking:
+                counts = self.reserved.setdefault(other, {})
+                counts[net] = counts.get(net, 0) + step
 
     def taken_by_others(self, index, net):
         return any(count for other, count in self.owners.get(index, {}).items() if other != net)
@@ -245,11 +268,12 @@ class Router:
         return frozenset(taken)
 
 
-def negotiate(problem, tech, template, log):
+def negotiate(problem, tech, template, log, reserve=True):
     """Routes of every net from each pass of negotiation, as (tree, tree with spurs) pairs.
 
     A pin net takes spurs to two landings in every pass, so that the other nets learn
     to leave room for them, and every route takes part mended, as the selection will see it.
+    With reserve, each landing of a pin also holds its access point against the other nets.
     """
     router = Router(problem, problem.access_table(access.rules(tech, template)))
     legalizer = Legalizer(problem, tech)
@@ -282,8 +306,11 @@ def negotiate(problem, tech, template, log):
     for attempt in range(PASSES):
         penalty = 50 * (attempt + 1)
         for net in order:
-            for index in routes.pop(net, (None, ()))[1]:
+            old = routes.pop(net, (None, ()))[1]
+            for index in old:
                 router.occupy(index, net, -1)
+            if net in pins and reserve:
+                router.reserve(old, net, -1)
             found = route_one(net, lambda index, net=net: router.clashes(index, net) * penalty
                               + history.get(index, 0) + own_history.get((net, index), 0))
             if found is None:
@@ -294,6 +321,8 @@ def negotiate(problem, tech, template, log):
             seen[net].append(found)
             for index in found[1]:
                 router.occupy(index, net, 1)
+            if net in pins and reserve:
+                router.reserve(found[1], net, 1)
         disputed = [index for net, (_, full) in routes.items() for index in full if router.clashes(index, net)]
         for net, box in faulty.items():
             for index in routes[net][1]:
@@ -456,9 +485,9 @@ def spur_variants(choices):
     return variants
 
 
-def build(problem, tech, template, log):
+def build(problem, tech, template, log, reserve=True):
     """Candidates of every net, each legal within its net, cheapest first."""
-    routes, router, settled = negotiate(problem, tech, template, log)
+    routes, router, settled = negotiate(problem, tech, template, log, reserve)
     legalizer = Legalizer(problem, tech)
     elements = problem.elements
     pins = set(problem.pin_nets())

@@ -100,9 +100,15 @@ def read(path, name=None):
         else:
             joined.append(line)
 
+    # In a library file of many subcircuits, such as the kit's, only the named one is read.
+    library = name is not None and sum(1 for line in joined if line.lower().startswith(".subckt")) > 1
     cell = None
+    skipping = False
     for number, line in enumerate(joined, 1):
         words = line.split()
+        if skipping:
+            skipping = not (words and words[0].lower() == ".ends")
+            continue
         if words and words[0].lower() == "*.pininfo" and cell is not None:
             cell.directions.update(read_pininfo(words[1:], f"{path}:{number}"))
             continue
@@ -113,6 +119,11 @@ def read(path, name=None):
         if head == ".subckt":
             if cell is not None:
                 raise NetlistError(f"{where}: nested .subckt")
+            if len(words) < 2:
+                raise NetlistError(f"{where}: .subckt has no name")
+            if library and words[1] != name:
+                skipping = True
+                continue
             cell = Cell(name=words[1], ports=words[2:])
         elif head == ".ends":
             break
@@ -124,6 +135,8 @@ def read(path, name=None):
             continue
         else:
             raise NetlistError(f"{where}: unsupported element {words[0]}")
+    if cell is None and library:
+        raise NetlistError(f"{path}: no subcircuit {name}")
     if cell is None:
         raise NetlistError(f"{path}: no .subckt")
 

@@ -194,6 +194,12 @@ def row_gap(spacing, left_column, right_column, kind, left_net, right_net, count
     return half + spacing.uncontacted
 
 
+def finger_pitch(device, tech, template):
+    """Least gate-centre distance between two fingers in one row, whatever lies between them."""
+    spacing = Spacing.from_rules(tech, template)
+    return device.length + min(spacing.poly, spacing.uncontacted, spacing.contacted_shared)
+
+
 def poly_gap(spacing, left_column, right_column, template):
     return spacing.poly + max(
         pad_half(left_column, template) + right_column.length // 2,

@@ -22,9 +22,12 @@ CUT_WORK = 5.0
 
 
 class WindowFailed(Exception):
-    def __init__(self, message, work=0.0):
+    """A window with no routing; searched is set where its first round spent all its work on the search."""
+
+    def __init__(self, message, work=0.0, searched=False):
         super().__init__(message)
         self.work = work
+        self.searched = searched
 
 
 def access_points(model, use, nets_of, net, landings, table):
@@ -114,6 +117,7 @@ def window(problem, held, spans, work_limit, seed=1, log=print, hint=(), release
     cuts = []
     rounds = 0
     total_work = 0.0
+    last = None
     while True:
         rounds += 1
         model = cp_model.CpModel()
@@ -292,42 +296,78 @@ def window(problem, held, spans, work_limit, seed=1, log=print, hint=(), release
             model.Add(reward <= sum(points))
             terms.append(-ACCESS_REWARD * reward)
         model.Minimize(sum(terms))
-        for key, var in use.items():
-            if not isinstance(var, int):
-                model.AddHint(var, key in hint)
+        # A round after the first starts from the whole of the last solution where the model
+        # has the same variables, since a hint on the elements alone leaves the flows and
+        # owners for the solver to find again.
+        if last is not None and len(last) == len(model.Proto().variables):
+            hint_all(model, last)
+        else:
+            for key, var in use.items():
+                if not isinstance(var, int):
+                    model.AddHint(var, key in hint)
 
+        # A routing found at all matters more than its cost, so the first round stops at its
+        # first routing, which may take all of the window's work, and then improves it from
+        # that start for CUT_WORK. Later rounds start from the last one and have CUT_WORK each.
+        where = ", ".join(f"{low * UNIT_NM / 1000:.2f} to {high * UNIT_NM / 1000:.2f}" for low, high in spans)
+        first = rounds == 1
         solver = cp_model.CpSolver()
         solver.parameters.num_workers = 1
         solver.parameters.random_seed = seed
-        solver.parameters.max_deterministic_time = work_limit
+        solver.parameters.max_deterministic_time = work_limit - total_work if first else CUT_WORK
+        solver.parameters.stop_after_first_solution = first
         status = solver.Solve(model)
         total_work += solver.deterministic_time
         name = solver.StatusName(status)
+        step = "first routing" if first else f"round {rounds}"
+        log(f"route window {where} um, {step}: {name}, work {solver.deterministic_time:.2f}")
+        if first and status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            hint_all(model, solver.ResponseProto().solution)
+            better = cp_model.CpSolver()
+            better.parameters.num_workers = 1
+            better.parameters.random_seed = seed
+            better.parameters.max_deterministic_time = CUT_WORK
+            improved = better.Solve(model)
+            total_work += better.deterministic_time
+            log(f"route window {where} um, improved: {better.StatusName(improved)}, work {better.deterministic_time:.2f}")
+            if improved in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+                solver, status, name = better, improved, better.StatusName(improved)
         solved = status in (cp_model.OPTIMAL, cp_model.FEASIBLE)
-        where = ", ".join(f"{low * UNIT_NM / 1000:.2f} to {high * UNIT_NM / 1000:.2f}" for low, high in spans)
-        log(f"route window {where} um, round {rounds}: {name}, work {solver.deterministic_time:.2f}")
         if not solved:
-            raise WindowFailed(f"window found no routing ({name})", total_work)
+            raise WindowFailed(f"window found no routing ({name})", total_work,
+                               searched=first and status == cp_model.UNKNOWN)
 
+        last = list(solver.ResponseProto().solution)
         chosen = {key: (1 if isinstance(var, int) else solver.Value(var)) for key, var in use.items()}
         for key in floating(chosen, elements, terminals, strip_nodes):
             chosen[key] = 0
         used = [(elements[index], net) for (net, index), value in chosen.items() if value]
-        new_cuts = area_cuts(used, elements, grid, use, tech) + spacing_cuts(used, elements, grid, use)
+        new_cuts = (area_cuts(used, elements, grid, use, tech, strip_nodes)
+                    + spacing_cuts(used, elements, grid, use, strip_nodes))
         if not new_cuts:
             break
         for rule, net, island, boundary, need in new_cuts:
             log(f"  cut {rule} on {net}: {len(island)} elements or {need} of {len(boundary)} more")
         if rounds >= CUT_ROUNDS:
             raise WindowFailed(f"cuts did not settle after {rounds} rounds", total_work)
+        # A fault that comes back under a cut it already has cannot be cut away.
+        again = [c for c in new_cuts if c in cuts]
+        if again:
+            rule, net = again[0][:2]
+            raise WindowFailed(f"a {rule} cut on {net} came back in round {rounds}", total_work)
         cuts += new_cuts
         # The next round starts from this one, which the new cuts touch only near their faults.
-        # A first round that searched to its limit would leave the cuts nothing to work with,
-        # so each further round has at least CUT_WORK.
-        work_limit = max(work_limit - solver.deterministic_time, CUT_WORK)
         hint = {key for key, value in chosen.items() if value}
 
     return used, total_work, name, rounds
+
+
+def hint_all(model, values):
+    """Every variable of the model hinted, in the order of its proto, from one solution."""
+    model.ClearHints()
+    proto = model.Proto()
+    proto.solution_hint.vars.extend(range(len(values)))
+    proto.solution_hint.values.extend(values)
 
 
 def floating(chosen, elements, terminals, strip_nodes):
@@ -362,8 +402,22 @@ def floating(chosen, elements, terminals, strip_nodes):
     return result
 
 
-def area_cuts(used, elements, grid, use, tech):
-    """Islands of one net on one metal that are under the kit's minimum area, with the edges that would grow them."""
+def joints(element, strip_nodes):
+    """The grid nodes an element stands on or joins."""
+    if element.kind == "edge":
+        return {map_end(end, strip_nodes) for end in element.ends}
+    if element.kind == "land":
+        return {map_end(element.ends[0], strip_nodes)}
+    return {map_end(element.key, strip_nodes)}
+
+
+def area_cuts(used, elements, grid, use, tech, strip_nodes):
+    """Islands of one net on one metal that are under the kit's minimum area, with the edges that would grow them.
+
+    Only an element that shares a grid node with the island counts as growing it. One that
+    only touches its shape floats unless some other path joins it, and floating pieces are
+    dropped after the solve, so counting it let the same island come back round after round.
+    """
     index_of = {id(e): i for i, e in enumerate(elements)}
     cuts = []
     for layer, rule in AREA_RULES.items():
@@ -387,9 +441,12 @@ def area_cuts(used, elements, grid, use, tech):
                 inside = kdb.Region(polygon)
                 island = [index_of[id(e)] for e in members
                           if any(inside.interacting(kdb.Region(kdb.Box(*r))).count() for r in e.shapes[layer])]
+                nodes = set().union(*(joints(elements[i], strip_nodes) for i in island))
                 boundary = []
                 for i, e in enumerate(elements):
                     if e.kind not in ("edge", "land") or (net, i) not in use or i in island or layer not in e.shapes:
+                        continue
+                    if not joints(e, strip_nodes) & nodes:
                         continue
                     if any(not kdb.Region(kdb.Box(*r)).interacting(inside).is_empty() for r in e.shapes[layer]):
                         boundary.append(i)
@@ -413,11 +470,12 @@ def area_cuts(used, elements, grid, use, tech):
     return cuts
 
 
-def spacing_cuts(used, elements, grid, use):
+def spacing_cuts(used, elements, grid, use, strip_nodes):
     """Spacing and notch faults inside one net, each answered by a cut.
 
     A cut says that the elements on either side of the fault may not all stay unless one
-    of the elements that would fill the gap joins them.
+    of the elements that would fill the gap joins them. As with islands, only a filler
+    that shares a grid node with a side counts, since another would be dropped as floating.
     """
     index_of = {id(e): i for i, e in enumerate(elements)}
     members = {}
@@ -446,9 +504,11 @@ def spacing_cuts(used, elements, grid, use):
                     ])
                 gap = kdb.Region(pair.bbox())
                 chosen = {i for side in sides for i in side}
+                nodes = set().union(*(joints(elements[i], strip_nodes) for i in chosen))
                 bridges = [
                     i for i, e in enumerate(elements)
                     if (net, i) in use and i not in chosen and e.kind in ("edge", "land")
+                    and joints(e, strip_nodes) & nodes
                     and any(not gap.interacting(kdb.Region(kdb.Box(*r))).is_empty() for r in e.shapes.get(layer, []))
                 ]
                 variable = [i for i in chosen if (net, i) in use and not isinstance(use[(net, i)], int)]

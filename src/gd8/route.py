@@ -32,10 +32,33 @@ def route(geometry, tech, template, ports, work_limit=60.0, seed=1, log=print):
 
 def route_cell(geometry, tech, template, ports, work_limit, seed, log, spent):
     problem = prepare(geometry, tech, template, ports)
-    elements = problem.elements
-    log(f"route: {len(elements)} elements, {len(problem.relations)} pairs, {len(problem.nets)} nets")
+    log(f"route: {len(problem.elements)} elements, {len(problem.relations)} pairs, {len(problem.nets)} nets")
 
-    found, _ = candidatesmod.build(problem, tech, template, log)
+    # Candidates negotiated with the pins' access points held route most cells sooner and
+    # narrower, but some only without, so a width that the first fails is tried again.
+    try:
+        return attempt(problem, tech, template, work_limit, seed, log, spent, reserve=True)
+    except RoutingError as error:
+        first = spent[0] + error.work
+        if first >= work_limit:
+            raise
+        log(f"route: {error}; negotiating again without holding access points")
+        spent[0] = 0.0
+        try:
+            routing = attempt(problem, tech, template, work_limit - first, seed, log, spent, reserve=False)
+        except RoutingError as again:
+            if again.spans is None:
+                again.spans = error.spans
+            again.work += first
+            raise again from None
+        routing.work += first
+        return routing
+
+
+def attempt(problem, tech, template, work_limit, seed, log, spent, reserve):
+    """Candidates, the selection, and windows where it has no answer; spent[0] follows the work."""
+    elements = problem.elements
+    found, _ = candidatesmod.build(problem, tech, template, log, reserve)
     pairs = selection.clashing_pairs(found)
     log(f"route: {sum(len(g) for g in found.values())} candidates, {len(pairs)} clashing pairs")
 
@@ -131,6 +154,10 @@ def by_windows(problem, found, pairs, budget, seed, log):
         except repair.WindowFailed as error:
             spent += error.work
             log(f"route: {error}")
+            # A wider window is a larger search, and in our benchmark runs none found a routing
+            # where a narrower one had spent its work without, so the width is given up.
+            if error.searched:
+                break
             continue
         spent += work
         return used, spent, windows
