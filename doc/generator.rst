@@ -258,13 +258,15 @@ Benchmark
 
 ``make bench-generator`` builds every case alone on one core and writes
 ``reports/generator.csv``. The figures below come from that file, written by
-``python -m gd8.benchmark --jobs 6`` on commit f4f7704, six builds at once, each pinned to a
-core of its own. The earlier figures come from the same benchmark run on commit 522b550,
-before split columns, poly jumpers, horizontal Metal2 and the vertical Metal1 at gate
-contacts, with four builds at once. Work is CP-SAT's deterministic work for placement and
+``python -m gd8.benchmark --jobs 6`` on commit cc49f59, six builds at once, each pinned to a
+core of its own. The earlier figures of the library cells, cases and first fixtures come
+from the same benchmark on commit f4f7704, before access points were held in negotiation
+and before the window changes. Work is CP-SAT's deterministic work for placement and
 routing together, and for a failed build the row gives only its wall time. The bound is
 the width bound that the build prints first, and the placed width is that of the last
-placement the build made, before any spreading.
+placement the build made, before any spreading. Wall times are those of six builds at
+once on one machine, and a build's time moved by as much as a factor of two with the load
+on the other cores in our runs, while its work did not.
 
 .. list-table::
    :header-rows: 1
@@ -284,206 +286,366 @@ placement the build made, before any spreading.
      - 1.44 um
      - 1.44 um
      - 1.44 um
-     - 0.0, 2.0 s
      - 0.0, 2.2 s
+     - 0.0, 1.6 s
    * - inv_2
      - 2
      - 1.92 um
      - 1.92 um
      - 1.92 um
      - 1.92 um
-     - 2.5, 19.9 s
      - 0.0, 2.8 s
+     - 0.0, 2.5 s
    * - inv_4
      - 2
      - 2.88 um
      - 2.88 um
      - 2.88 um
      - 2.88 um
-     - 0.0, 2.9 s
      - 0.0, 3.5 s
+     - 0.0, 2.2 s
    * - buf_4
      - 4
      - 3.36 um
      - 3.36 um
      - 3.36 um
      - 3.36 um
-     - 27.1, 178 s
      - 46.7, 274 s
+     - 34.7, 219 s
    * - gd8_cross_2
      - 4
      - 1.92 um
      - 1.92 um
-     - 3.36 um
      - 2.88 um
-     - 20.1, 95.4 s
+     - 2.88 um
      - 28.7, 120 s
+     - 80.7, 304 s
    * - latch_keeper
      - 13
      - 7.68 um
      - 8.16 um
-     - 10.08 um
      - 8.16 um
-     - 0.5, 7.9 s
+     - 8.16 um
      - 28.5, 156 s
+     - 2.6, 16.2 s
    * - dff_static
      - 26
      - 8.16 um
      - 10.56 um
-     - no layout, 878 s
      - no layout, 808 s
+     - no layout, 814 s
      -
      -
    * - mux2_tg
      - 8
      - 2.88 um
      - 3.36 um
-     - not built
      - no layout, 568 s
+     - 5.28 um
      -
-     -
+     - 103.7, 484 s
    * - dffr_shaped
      - 33
      - 16.32 um
      - 22.08 um
-     - not built
      - no layout, 916 s
+     - no layout, 995 s
      -
      -
    * - dffr_gate_c
      - 37
      - 14.40 um
      - 18.24 um
-     - not built
      - no layout, 989 s
+     - no layout, 992 s
      -
      -
    * - four_stack_inverter
      - 8
      - 4.80 um
      - 4.80 um
-     - 7.68 um
      - 6.24 um
-     - 80.3, 453 s
+     - 4.80 um
      - 46.2, 256 s
+     - 8.4, 39.3 s
    * - long_channel_oai
      - 6
      - 4.80 um
      - 4.80 um
-     - 8.64 um
      - 4.80 um
-     - 78.3, 430 s
+     - 4.80 um
      - 0.0, 5.6 s
+     - 0.0, 4.7 s
    * - long_channel_stack
      - 8
      - 6.24 um
      - 6.24 um
-     - no layout, 644 s
      - no layout, 512 s
+     - no layout, 561 s
      -
      -
    * - oai_buffered
      - 12
      - 6.24 um
      - 6.72 um
-     - no layout, 662 s
      - no layout, 544 s
+     - no layout, 622 s
      -
      -
    * - or3_stacked
      - 16
      - 8.16 um
      - 8.64 um
-     - no layout, 773 s
      - 12.48 um
-     -
+     - 8.64 um
      - 90.3, 412 s
+     - 59.0, 322 s
    * - six_stack_nand
      - 12
      - 6.72 um
      - 7.20 um
-     - no layout, 708 s
      - 12.96 um
-     -
+     - 12.96 um
      - 83.9, 387 s
+     - 115.0, 601 s
    * - mixed_series_twelve
      - 12
      - 3.84 um
      - 4.32 um
-     - no layout, 544 s
      - 4.32 um
-     -
+     - 4.32 um
      - 20.2, 69.1 s
+     - 32.8, 143 s
    * - wide_long_channel_stack
      - 12
      - 9.12 um
      - 9.12 um
-     - 14.40 um
      - 9.12 um
-     - 112.3, 730 s
+     - 9.12 um
      - 3.5, 21.2 s
+     - 31.2, 185 s
    * - wide_pullup_long_channel
      - 10
      - 7.68 um
      - 7.68 um
-     - no layout, 612 s
      - 7.68 um
-     -
+     - 7.68 um
      - 6.5, 38.4 s
+     - 17.3, 83.3 s
    * - dffr_master
      - 11
      - 6.24 um
      - 9.60 um
-     - no layout, 643 s
      - 13.92 um
-     -
+     - 12.96 um
      - 68.5, 301 s
+     - 118.6, 565 s
    * - dffr_master_core
      - 10
      - 4.32 um
      - 5.76 um
-     - no layout, 734 s
      - no layout, 480 s
+     - no layout, 548 s
      -
      -
    * - dffr_sense
      - 17
      - 6.72 um
      - 9.60 um
-     - no layout, 664 s
      - no layout, 446 s
+     - no layout, 549 s
      -
      -
+   * - five_stack_pullup_buffered
+     - 12
+     - 6.72 um
+     - 6.72 um
+     - not built
+     - 9.12 um
+     -
+     - 41.9, 202 s
+   * - nand4_stack_buffered
+     - 10
+     - 5.28 um
+     - 5.76 um
+     - not built
+     - no layout, 558 s
+     -
+     -
+   * - mixed_stack_buffered
+     - 10
+     - 5.28 um
+     - 5.28 um
+     - not built
+     - 12.00 um
+     -
+     - 106.1, 524 s
+   * - long_channel_aoi_buffered
+     - 10
+     - 6.72 um
+     - 6.72 um
+     - not built
+     - 6.72 um
+     -
+     - 22.4, 134 s
+   * - complex_eighteen
+     - 18
+     - 10.08 um
+     - 10.56 um
+     - not built
+     - no layout, 762 s
+     -
+     -
+   * - five_stack_nand
+     - 10
+     - 5.76 um
+     - 5.76 um
+     - not built
+     - 10.08 um
+     -
+     - 5.1, 52.0 s
+   * - four_stack_nand
+     - 8
+     - 4.80 um
+     - 4.80 um
+     - not built
+     - 7.68 um
+     -
+     - 50.0, 194 s
 
 
-Fourteen of 22 cases lay out, where nine of 19 did, and the summed wall time fell from 146
-to 122 minutes. Five fixtures lay out for the first time, dffr_master among them at 29
-sites, and every cell that laid out before lays out again, none of them wider.
-long_channel_oai came down from 8.64 to 4.80 um and from 430 s to 6 s, and
-wide_long_channel_stack from 14.40 to 9.12 um and from 730 s to 21 s. latch_keeper and
-gd8_cross_2 are narrower by four sites and one, but latch_keeper now takes 156 s where it
-took 8 s, because its split placement routes only in a window, and buf_4 takes 274 s where
-it took 178 s. The three new cases find no layout.
+28 of the 37 cases lay out. Of the 22 cases of the earlier run, 15 lay out where 14 did,
+and none lost its layout or got wider. mux2_tg lays out for the first time, at 5.28 um.
+four_stack_inverter came down from 6.24 to 4.80 um, its width bound, and from 256 s to
+39 s, or3_stacked from 12.48 to 8.64 um, and dffr_master from 13.92 to 12.96 um.
+latch_keeper takes 16 s where it took 156 s. Several cases got slower, though, and the
+22 cases took 134 minutes in all where they took 122. gd8_cross_2 takes 304 s where it
+took 120 s, wide_long_channel_stack 185 s where it took 21 s, and dffr_master and
+six_stack_nand spend 119 and 115 of their 120 units, so a small change in either could
+cost its layout. Five of the seven gates of the second draw lay out, and
+nand4_stack_buffered and complex_eighteen do not.
+
+Kit netlists
+~~~~~~~~~~~~
+
+The benchmark also builds eight of the kit's own cells, read in place from the kit's
+SPICE file, and sets each width against the kit's, from the SIZE of its MACRO in the
+kit's LEF. They are laid out only in the benchmark's run folder and never enter the
+library. The earlier figures come from ``python -m gd8.benchmark --sets kit --jobs 3`` on
+commit 9d40d53 with only the in-place reading added, before any routing change of this
+run. The target is the kit's width at most (1.25 times for xor2_1 and mux2_1), in under a
+minute on one core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 6 10 16 16 17 17
+
+   * - cell
+     - devices
+     - kit width
+     - width before
+     - width now
+     - work and time before
+     - work and time now
+   * - sg13g2_nand2_1
+     - 4
+     - 1.92 um
+     - 1.92 um (1.00 x)
+     - 1.92 um (1.00 x)
+     - 0.0, 11.2 s
+     - 0.0, 1.6 s
+   * - sg13g2_nor2_1
+     - 4
+     - 1.92 um
+     - 1.92 um (1.00 x)
+     - 1.92 um (1.00 x)
+     - 0.0, 2.5 s
+     - 0.0, 1.8 s
+   * - sg13g2_a21oi_1
+     - 6
+     - 2.40 um
+     - 2.40 um (1.00 x)
+     - 2.40 um (1.00 x)
+     - 3.2, 19.5 s
+     - 4.3, 19.8 s
+   * - sg13g2_o21ai_1
+     - 6
+     - 2.40 um
+     - 2.40 um (1.00 x)
+     - 2.40 um (1.00 x)
+     - 30.4, 123 s
+     - 1.8, 11.5 s
+   * - sg13g2_a22oi_1
+     - 8
+     - 2.88 um
+     - 2.88 um (1.00 x)
+     - 2.88 um (1.00 x)
+     - 0.0, 13.3 s
+     - 0.0, 3.7 s
+   * - sg13g2_xor2_1
+     - 10
+     - 3.84 um
+     - 4.32 um (1.13 x)
+     - 4.32 um (1.13 x)
+     - 30.4, 147 s
+     - 21.7, 95.1 s
+   * - sg13g2_mux2_1
+     - 12
+     - 4.80 um
+     - 7.68 um (1.60 x)
+     - 7.20 um (1.50 x)
+     - 102.8, 842 s
+     - 52.4, 244 s
+   * - sg13g2_dlhq_1
+     - 18
+     - 8.16 um
+     - 7.68 um (0.94 x)
+     - 7.68 um (0.94 x)
+     - 40.0, 174 s
+     - 39.6, 152 s
+
+
+All eight lay out, and five meet both targets. sg13g2_xor2_1 is within its width target at
+1.13 times the kit's, but takes 95 s. sg13g2_dlhq_1 is narrower than the kit's at 0.94
+times, but takes 152 s. sg13g2_mux2_1 misses both, at 1.50 times the kit's width and 244 s,
+though it was 1.60 times and 842 s before. The kit's row is 3.78 um high against our
+3.36 um, and at the kit's 4.80 um our placement of mux2_1 has no routing at all. The
+whole-cell window proves that in its presolve, and the proof goes when the M1.b pairs
+are left out of the model, so it is Metal1 spacing that leaves no room.
 
 signoff's drc, lvs, lef and abutment checks pass on every benchmark layout that is not in
-``make tap-corners``, by ``signoff run tests/cases/benchmark.toml --only
-drc,lvs,lef,abutment`` and ``signoff run tests/cases/latch_keeper.toml --only
-drc,lvs,lef,abutment`` on the layouts of this run.
+``make tap-corners`` or ``make case``, by ``signoff run tests/cases/benchmark.toml --only
+drc,lvs,lef,abutment`` and, for the kit cells against the kit's netlists,
+``signoff run tests/cases/benchmark_kit.toml --only drc,lvs,lef,abutment``, on the
+layouts of this run.
 
-We did not measure the levers one at a time across the benchmark. Built again at 257974f
-with one lever taken out at a time, long_channel_oai lost its layout without horizontal
-Metal2 and kept 4.80 um without any of the others, and mixed_series_twelve came out at
-5.28 um instead of 4.32 um without horizontal Metal2, without poly jumpers or without the
-vertical Metal1 at gate contacts, and at 4.32 um without split columns. dffr_master
-without split columns laid out at the same 13.92 um in 44 s, where the build that tries
-split columns first took 374 s in that run.
+What changed
+~~~~~~~~~~~~
+
+We tried the changes on a handful of cases before the benchmark, each build alone on a
+core, and did not measure them one at a time across it. Holding the access points in
+negotiation is the change that moved widths. With it four_stack_inverter routed at
+4.80 um, and at 6.24 um without it, and sg13g2_o21ai_1 took 1.0 units of work where it
+took 15.4. Held access points alone made mixed_series_twelve and wide_long_channel_stack
+wider (5.28 and 10.08 um) and cost dffr_master its layout, and the second negotiation
+without them is there to win those back. Before holding came in, limiting a window's
+first round to 5 units of search on the objective halved the work of sg13g2_o21ai_1, from
+30 to 15 units. That limit restarted the search from scratch where the round found
+nothing, so the first round now stops at its first routing instead, and we have not
+measured the two against each other beyond a few cases, where neither was better
+throughout. A first round without the objective found its routing no sooner, and its
+routing was so poor that the rounds after it found nothing, so sg13g2_xor2_1 came out at
+5.76 um in that trial instead of 4.32 um. Routing the nets at fault again around the
+others' picks, and then the nets in each one's way around it, cost more work in three
+of the six cases where we measured it and saved work in one, and is not in the generator.
 
 Known misses
 ------------
 
 These cases stay in ``tests/cases`` and ``tests/fixtures`` and fail today. CI does not
 build them, the benchmark lists them as ``no layout``, and ``tests/cases/misses`` holds the
-cases among them that ``make case`` builds. Each ran out of its budget of 120 units.
+cases among them that ``make case`` builds. Each ran out of its budget of 120 units, and
+each row gives the relaxed selection's clashes with access points held and then without.
 
 .. list-table::
    :header-rows: 1
@@ -491,44 +653,45 @@ cases among them that ``make case`` builds. Each ran out of its budget of 120 un
 
    * - case
      - devices
-     - result
+     - result at cc49f59
    * - ``dff_static.spice``
      - 26
      - A static master-slave flip-flop with clocked inverters, 13 columns at 10.56 um
-       against a bound of 8.16 um. No split column is used. 24 and then 18 clashes are
-       left at two widths.
+       against a bound of 8.16 um. No split column is used. 24 and 24 clashes are left,
+       and then 17 and 18 one width out.
    * - ``dffr_shaped.spice``
      - 33
      - Shaped like gd8_dffr_1 with N4 under P5 and C1 at 4 x 1 um. Four split columns put
-       it at 21.12 um (44 sites), where 54 clashes are left, and placed again without them
-       at 22.08 um it leaves 21. The bound is 16.32 um.
+       it at 21.12 um (44 sites), where 53 and 54 clashes are left, and placed again without
+       them at 22.08 um it leaves 21 and 21. The bound is 16.32 um.
    * - ``dffr_gate_c.spice``
      - 37
      - gd8_dffr_1 with the gate-C column. Three split columns keep it at 18.24 um
-       (38 sites) and leave 34 and 42 clashes, and placed without them it leaves 33.
-   * - ``mux2_tg.spice``
-     - 8
-     - The transmission-gate mux. Its transmission-gate halves pair in two split columns
-       at 3.36 um, which align A0 and A1 in both rows but cross S and S_B between the two
-       columns. Four and then one clash are left at two widths, and placed without them it
-       leaves one to five at three widths. A window over the whole cell at 4.80 um found a
-       routing only after 80 units of work, more than a cell's budget leaves it.
+       (38 sites) and leave 45 and 34 clashes, and placed without them it leaves 41 and 33.
    * - ``long_channel_stack.spice``
      - 8
-     - Folded stacks at L = 0.30 um, 8 columns at 6.24 um. One or two clashes are left at
+     - Folded stacks at L = 0.30 um, 8 columns at 6.24 um. Two, then one clash is left at
        three widths.
    * - ``oai_buffered.spice``
      - 12
-     - 11 columns at 6.72 um. Four or five clashes are left at two widths.
+     - 11 columns at 6.72 um. Six and five clashes are left, then five and four, then one.
    * - ``dffr_master_core.spice``
      - 10
-     - The master without C1 and at L = 0.13 um. One split column at 5.76 um leaves three
-       clashes, and placed without it the cell leaves seven.
+     - The master without C1 and at L = 0.13 um. One split column at 5.76 um leaves seven
+       and three clashes, and placed without it the cell leaves nine and seven.
    * - ``dffr_sense.spice``
      - 17
      - The clock delay, sense stage and reset of gd8_dffr_1. Three split columns put it
-       at 8.16 um and leave six clashes, and placed without them at 9.60 um it leaves four.
+       at 8.16 um and leave six and six clashes, and placed without them at 9.60 um it
+       leaves four and four.
+   * - ``nand4_stack_buffered.spice``
+     - 10
+     - 9 columns at 5.76 um. Four and four clashes are left, then three and two one width
+       out.
+   * - ``complex_eighteen.spice``
+     - 18
+     - 18 columns at 10.56 um. Nine and 14 clashes are left, then ten and ten one width
+       out, and at the next width the relaxed selection finds no choice within its work.
 
 A case that runs out of its budget in the split placement's windows leaves little for
 the ordinary one, so the clash counts of the second placement come from fewer rounds.
-

@@ -1,12 +1,15 @@
-"""Shortest-path trees of the negotiated router."""
+"""Shortest-path trees of the negotiated router, held access points and gate contacts."""
 
 import itertools
+from pathlib import Path
 
 import pytest
 
-from gd8 import grid
+from gd8 import candidates, devices, grid, netlist, place
 from gd8.candidates import Router
 from gd8.grid import Element
+
+CELLS = Path(__file__).resolve().parent.parent / "cells"
 
 STRIPS = [("strip", 0), ("strip", 1), ("strip", 2)]
 
@@ -84,3 +87,38 @@ def test_route_without_landings_holds_nothing(template):
     router.reserve([1, 2, 3], "A", 1)
 
     assert [router.clashes(i, "B") for i in range(4)] == [0, 0, 0, 0]
+
+
+# gate contacts
+
+def test_every_candidate_takes_one_contact_per_gate(tech, template):
+    cell = netlist.read(CELLS / "gd8_inv_1.spice", "gd8_inv_1")
+    placement = place.place(netlist.columns(cell, template), cell.ports, tech, template, work_limit=1.0,
+                            log=lambda text: None)
+    problem = grid.prepare(devices.build(placement, tech, template), tech, template, cell.ports)
+
+    found, _ = candidates.build(problem, tech, template, lambda text: None)
+
+    for group in found.values():
+        for candidate in group:
+            gates = [problem.elements[i].column for i in candidate.elements if problem.elements[i].key[0] == "pad"]
+            assert len(gates) == len(set(gates))
+
+
+def contact(name, column, box):
+    return Element(key=("pad", column, 4, name), kind="edge", shapes={"Cont": [box]}, column=column)
+
+
+@pytest.mark.parametrize("first, second, pairs", [
+    (contact(0, 2, (0, 0, 32, 32)), contact(1, 3, (10, 0, 42, 32)), 1),
+    (contact(1, 3, (10, 0, 42, 32)), contact(0, 2, (0, 0, 32, 32)), 1),
+    (contact(0, 2, (0, 0, 32, 32)), contact(1, 2, (10, 0, 42, 32)), 0),
+    (contact(0, 2, (0, 0, 32, 32)), contact(1, 3, (0, 0, 32, 32)), 0),
+], ids=["overlap", "overlap, other order", "one gate", "one cut"])
+def test_overlapping_contacts_of_two_gates_exclude_each_other(first, second, pairs):
+    elements = [first, second]
+
+    found = grid.exclusive(elements, [(0, 1, "touch", [])])
+
+    assert len(found) == pairs
+    assert all(rule == "CntB.a1" for _, _, rule in found)

@@ -366,9 +366,11 @@ class Legalizer:
         for index, net in problem.fixed_net.items():
             if elements[index].kind in ("rail", "strip", "gate"):
                 self.fixed_of.setdefault(net, []).append(index)
+        # A gate contact is never a filler. Another contact position of a gate that has one
+        # overlaps it, and the merged contact is a bar that CntB.a1 refuses.
         self.by_layer = {}
         for index, element in enumerate(elements):
-            if element.kind in ("edge", "land"):
+            if element.kind in ("edge", "land") and element.key[0] != "pad":
                 for layer, rects in element.shapes.items():
                     self.by_layer.setdefault(layer, []).append((index, rects))
 
@@ -404,11 +406,21 @@ class Legalizer:
             if fix is None:
                 fix = self.area_fix(net, chosen, everything)
             if fix is None:
-                return frozenset(chosen)
+                return None if self.merged_cut(chosen) else frozenset(chosen)
             if fix is False:
                 return None
             chosen |= self.with_ends(fix, chosen)
         return None
+
+    def merged_cut(self, chosen):
+        """Whether two chosen elements overlap in a contact or via; fault then holds their box."""
+        for i, j, _ in self.problem.exclusive:
+            if i in chosen and j in chosen:
+                rects = [r for index in (i, j) for rs in self.problem.elements[index].shapes.values() for r in rs]
+                self.fault = (min(r[0] for r in rects), min(r[1] for r in rects),
+                              max(r[2] for r in rects), max(r[3] for r in rects))
+                return True
+        return False
 
     def spacing_fix(self, net, chosen, everything):
         """None with no spacing fault, the cheapest filler of the first fault, or False."""

@@ -22,6 +22,7 @@ SPACING_RULES = {
     "Cont": "Cnt.b",
 }
 AREA_RULES = {"Metal1": "M1.d", "Metal2": "M2.d"}
+CUT_LAYERS = {"Cont": "CntB.a1", "Via1": "V1.a"}
 
 VIA_COST = 150
 METAL2_FACTOR = 3
@@ -482,6 +483,7 @@ class Problem:
     node_index: dict
     index_of: dict
     partners: dict = field(default_factory=dict)
+    exclusive: list = field(default_factory=list)
     _access: dict = None
 
     @property
@@ -587,7 +589,28 @@ def prepare(geometry, tech, template, ports):
     node_index = {key: i for key, i in index_of.items() if elements[i].kind == "node"}
     return Problem(grid=grid, nets=nets, ports=list(ports), relations=relations, terminals=terminals,
                    fixed_net=fixed_net, strip_nodes=strip_nodes, allowed=allowed, node_index=node_index, index_of=index_of,
-                   partners=partners_of(relations))
+                   partners=partners_of(relations), exclusive=exclusive(elements, relations))
+
+
+def exclusive(elements, relations):
+    """Pairs that touch where their contacts or vias overlap without being one cut, with the rule.
+
+    Such a pair may carry one net as far as the metal goes, but the merged cut is a bar
+    that the kit's rules refuse, so the two are never used together.
+    """
+    result = []
+    for i, j, kind, _ in relations:
+        if kind != "touch":
+            continue
+        # one gate's contact positions already exclude each other
+        if elements[i].key[0] == elements[j].key[0] == "pad" and elements[i].column == elements[j].column:
+            continue
+        for layer, rule in CUT_LAYERS.items():
+            first, second = elements[i].shapes.get(layer, []), elements[j].shapes.get(layer, [])
+            if any(a != b and rect_gap(a, b)[1] for a in first for b in second):
+                result.append((i, j, rule))
+                break
+    return result
 
 
 def confine(allowed, relations, fixed_net):

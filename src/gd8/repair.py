@@ -176,6 +176,11 @@ def window(problem, held, spans, work_limit, seed=1, log=print, hint=(), release
                 fill = [use[(net, b)] for b in bridges if (net, b) in use]
                 model.Add(ui + uj - 1 <= sum(fill)).WithName(rule)
 
+        # overlapping cuts of one net
+        for i, j, rule in problem.exclusive:
+            for net in sorted(set(nets_of.get(i, [])) & set(nets_of.get(j, []))):
+                model.Add(use[(net, i)] + use[(net, j)] <= 1).WithName(rule)
+
         # nodes follow their edges, and an edge or a landing needs its nodes
         for key, index in node_index.items():
             for net in nets_of.get(index, []):
