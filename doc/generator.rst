@@ -155,7 +155,10 @@ A cell is routed in three steps.
    stripes), so that another net taking one is in dispute with the pin as if it had taken
    the pin's own wire. Each route is mended within its net, where a filler closes a gap under a
    spacing rule and a growing edge brings an island up to its minimum area, and a route
-   that cannot be mended raises the price of its own elements around the fault. The
+   that cannot be mended raises the price of its own elements around the fault. A gate
+   contact is never a filler, because any other contact position of a gate overlaps the
+   one it has, and contacts of two gates that overlap are never used together, in a
+   candidate or a window, because the merged contact is a bar that CntB.a1 refuses. The
    last six distinct routes of each net, its route around the others' final routes, and
    for a pin net every pair of its five cheapest spurs, are its candidates.
 2. **Selection.** CP-SAT picks one candidate per net. Two candidates of different nets
@@ -514,16 +517,17 @@ on the other cores in our runs, while its work did not.
      - 50.0, 194 s
 
 
-28 of the 37 cases lay out. Of the 22 cases of the earlier run, 15 lay out where 14 did,
-and none lost its layout or got wider. mux2_tg lays out for the first time, at 5.28 um.
-four_stack_inverter came down from 6.24 to 4.80 um, its width bound, and from 256 s to
-39 s, or3_stacked from 12.48 to 8.64 um, and dffr_master from 13.92 to 12.96 um.
-latch_keeper takes 16 s where it took 156 s. Several cases got slower, though, and the
-22 cases took 134 minutes in all where they took 122. gd8_cross_2 takes 304 s where it
-took 120 s, wide_long_channel_stack 185 s where it took 21 s, and dffr_master and
-six_stack_nand spend 119 and 115 of their 120 units, so a small change in either could
-cost its layout. Five of the seven gates of the second draw lay out, and
-nand4_stack_buffered and complex_eighteen do not.
+The table shows 28 of the 37 cases with a layout, but dffr_master's layout of this run
+fails the kit's DRC (see below), and with the generator mended it finds no layout, so 27
+lay out. Of the 22 cases of the earlier run, 14 lay out now as 14 did then, because
+mux2_tg gained a layout and dffr_master lost its own. None of the others got wider. mux2_tg lays out for the first
+time, at 5.28 um. four_stack_inverter came down from 6.24 to 4.80 um, its width bound,
+and from 256 s to 39 s, and or3_stacked from 12.48 to 8.64 um. latch_keeper takes 16 s
+where it took 156 s. Several cases got slower, though, and the 22 cases took 134 minutes
+in all where they took 122. gd8_cross_2 takes 304 s where it took 120 s,
+wide_long_channel_stack 185 s where it took 21 s, and six_stack_nand spends 115 of its
+120 units, so a small change could cost its layout. Five of the seven gates of the second
+draw lay out, and nand4_stack_buffered and complex_eighteen do not.
 
 Kit netlists
 ~~~~~~~~~~~~
@@ -613,11 +617,16 @@ though it was 1.60 times and 842 s before. The kit's row is 3.78 um high against
 whole-cell window proves that in its presolve, and the proof goes when the M1.b pairs
 are left out of the model, so it is Metal1 spacing that leaves no room.
 
-signoff's drc, lvs, lef and abutment checks pass on every benchmark layout that is not in
-``make tap-corners`` or ``make case``, by ``signoff run tests/cases/benchmark.toml --only
-drc,lvs,lef,abutment`` and, for the kit cells against the kit's netlists,
-``signoff run tests/cases/benchmark_kit.toml --only drc,lvs,lef,abutment``, on the
-layouts of this run.
+signoff's drc, lvs, lef and abutment checks were run on the layouts of this run that
+``make tap-corners`` and ``make case`` do not judge, by ``signoff run
+tests/cases/benchmark.toml --only drc,lvs,lef,abutment`` and, for the kit cells against the
+kit's netlists, ``signoff run tests/cases/benchmark_kit.toml --only drc,lvs,lef,abutment``.
+All passed but one. dffr_master failed CntB.a1 and CntB.h1 on a contact bar, two contact
+positions of one gate that the mending had added as Metal1 growth. The generator after
+cc49f59 takes no gate contact as a filler, and dffr_master built again at ff32a81 ran past
+its budget before routing, so ``tests/cases/benchmark.toml`` no longer lists it. Its
+12.96 um in the table is not a layout. ``make case`` at cc49f59 laid out latch_keeper and
+mux2_tg, and both passed the same checks.
 
 What changed
 ~~~~~~~~~~~~
@@ -628,7 +637,7 @@ negotiation is the change that moved widths. With it four_stack_inverter routed 
 4.80 um, and at 6.24 um without it, and sg13g2_o21ai_1 took 1.0 units of work where it
 took 15.4. Held access points alone made mixed_series_twelve and wide_long_channel_stack
 wider (5.28 and 10.08 um) and cost dffr_master its layout, and the second negotiation
-without them is there to win those back. Before holding came in, limiting a window's
+without them is there to win those back, which it does for the first two. Before holding came in, limiting a window's
 first round to 5 units of search on the objective halved the work of sg13g2_o21ai_1, from
 30 to 15 units. That limit restarted the search from scratch where the round found
 nothing, so the first round now stops at its first routing instead, and we have not
@@ -688,6 +697,11 @@ each row gives the relaxed selection's clashes with access points held and then 
      - 10
      - 9 columns at 5.76 um. Four and four clashes are left, then three and two one width
        out.
+   * - ``dffr_master.spice``
+     - 11
+     - The flip-flop's master, built at ff32a81. Three split columns at 8.16 um leave five,
+       seven and two clashes, and placed without them at 9.60 um it leaves four and two,
+       and the work is then spent. It laid out at 13.92 um at f4f7704.
    * - ``complex_eighteen.spice``
      - 18
      - 18 columns at 10.56 um. Nine and 14 clashes are left, then ten and ten one width

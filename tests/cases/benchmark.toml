@@ -5,7 +5,7 @@ name = "benchmark"
 [library]
 cells = [
     "gd8_cross_2", "four_stack_inverter", "long_channel_oai", "or3_stacked", "six_stack_nand",
-    "mixed_series_twelve", "wide_long_channel_stack", "wide_pullup_long_channel", "dffr_master",
+    "mixed_series_twelve", "wide_long_channel_stack", "wide_pullup_long_channel",
     "five_stack_pullup_buffered", "mixed_stack_buffered", "long_channel_aoi_buffered", "five_stack_nand",
     "four_stack_nand", "gd8_tap_1",
 ]

@@ -35,7 +35,7 @@ A case that finds no layout fails the target unless `tests/cases/misses` lists i
 
 `make picture` draws `doc/gd8_inv_1.png` and `doc/pin_access_inv_1.png` again.
 
-`make bench-generator` builds the library's logic cells, the cases in `tests/cases/`, the random gates and flip-flop parts in `tests/fixtures/`, and eight of the kit's own cells, each alone on one core, and writes `reports/generator.csv` with the width bound, the placed and final width, the work, rounds, wall time and result of each, and the commit. The kit cells (sg13g2_nand2_1, nor2_1, a21oi_1, o21ai_1, a22oi_1, xor2_1, mux2_1 and dlhq_1) are read in place from the kit's SPICE file under `PDK_ROOT` and laid out only under `build/benchmark`, and their rows give the kit's width from its LEF and our width as a ratio of it. They are never copied into the project and never enter the library. Its builds took 183 minutes of wall time in all at cc49f59, summed over `reports/generator.csv`, and `BENCH_JOBS=N` runs N builds at once, each on a core of its own. The fixtures were copied unchanged from the plan's generator cases, and their README says how they were drawn. After a benchmark run, `signoff run tests/cases/benchmark.toml --only drc,lvs,lef,abutment` judges the benchmark's layouts that `make tap-corners` and `make case` do not, and `tests/cases/benchmark_kit.toml` does the same for the kit cells, against the kit's own netlists. Their lists name the ones that laid out at cc49f59.
+`make bench-generator` builds the library's logic cells, the cases in `tests/cases/`, the random gates and flip-flop parts in `tests/fixtures/`, and eight of the kit's own cells, each alone on one core, and writes `reports/generator.csv` with the width bound, the placed and final width, the work, rounds, wall time and result of each, and the commit. The kit cells (sg13g2_nand2_1, nor2_1, a21oi_1, o21ai_1, a22oi_1, xor2_1, mux2_1 and dlhq_1) are read in place from the kit's SPICE file under `PDK_ROOT` and laid out only under `build/benchmark`, and their rows give the kit's width from its LEF and our width as a ratio of it. They are never copied into the project and never enter the library. Its builds took 183 minutes of wall time in all at cc49f59, summed over `reports/generator.csv`, and `BENCH_JOBS=N` runs N builds at once, each on a core of its own. The fixtures were copied unchanged from the plan's generator cases, and their README says how they were drawn. After a benchmark run, `signoff run tests/cases/benchmark.toml --only drc,lvs,lef,abutment` judges the benchmark's layouts that `make tap-corners` and `make case` do not, and `tests/cases/benchmark_kit.toml` does the same for the kit cells, against the kit's own netlists. Their lists name the ones that laid out at cc49f59, less dffr_master, whose layout there fails the kit's DRC, as the generator document says.
 
 CI runs `.ci/run` from a fresh clone. It installs what is missing, then runs `make cells`, `make characterise`, `make block` and `make test`, and prints the time of each stage.
 
