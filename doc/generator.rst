@@ -519,7 +519,7 @@ on the other cores in our runs, while its work did not.
 
 The table shows 28 of the 37 cases with a layout, but dffr_master's layout of this run
 fails the kit's DRC (see below), and with the generator mended it finds no layout, so 27
-lay out. Of the 22 cases of the earlier run, 14 lay out now as 14 did then, because
+lay out, and 26 with the generator as it stands, which also loses sg13g2_dlhq_1 (below). Of the 22 cases of the earlier run, 14 lay out now as 14 did then, because
 mux2_tg gained a layout and dffr_master lost its own. None of the others got wider. mux2_tg lays out for the first
 time, at 5.28 um. four_stack_inverter came down from 6.24 to 4.80 um, its width bound,
 and from 256 s to 39 s, and or3_stacked from 12.48 to 8.64 um. latch_keeper takes 16 s
@@ -609,13 +609,18 @@ minute on one core.
      - 39.6, 152 s
 
 
-All eight lay out, and five meet both targets. sg13g2_xor2_1 is within its width target at
+All eight lay out in this run, and five meet both targets. sg13g2_xor2_1 is within its width target at
 1.13 times the kit's, but takes 95 s. sg13g2_dlhq_1 is narrower than the kit's at 0.94
 times, but takes 152 s. sg13g2_mux2_1 misses both, at 1.50 times the kit's width and 244 s,
 though it was 1.60 times and 842 s before. The kit's row is 3.78 um high against our
 3.36 um, and at the kit's 4.80 um our placement of mux2_1 has no routing at all. The
 whole-cell window proves that in its presolve, and the proof goes when the M1.b pairs
 are left out of the model, so it is Metal1 spacing that leaves no room.
+
+Built again at ff32a81, after the mending of gate contacts described below,
+sg13g2_mux2_1 comes out at 6.24 um (1.30 times, 172 s), and sg13g2_dlhq_1 runs past its
+budget before routing and has no layout, so the generator as it stands loses dlhq_1. The
+other six are as in the table.
 
 signoff's drc, lvs, lef and abutment checks were run on the layouts of this run that
 ``make tap-corners`` and ``make case`` do not judge, by ``signoff run
