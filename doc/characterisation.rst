@@ -6,7 +6,10 @@ of the specification and the Verilog models from it. It simulates the netlist th
 ``signoff extract`` writes for each cell, in ngspice with the kit's models, and it copies the
 stimulus of signoff's own re-simulation so that the two agree to the picosecond. Today it
 covers the row cells (gd8_inv_1, gd8_tap_1, gd8_fill_1 and gd8_fill_2). The flip-flops'
-sequential tables are built on the same runs and searches in a later step.
+sequential tables are built on the same runs and searches in a later step. The schematic of
+gd8_dffr_1 misses D at output loads and CLK edges well inside the table indices below
+(Master and slave of gd8_dffr_1, section Where the schematic misses D), so tables over
+those indices cannot describe it until the circuit changes.
 
 ::
 

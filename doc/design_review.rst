@@ -381,9 +381,9 @@ changes to "Reset and set". gd8_dffr_1 was redesigned on its schematic against i
      - high
      - The mismatch bench captures with D at the stated setup and hold plus a guard that
        it states, and the Liberty keeps the nominal values.
-     - ``benches/mismatch.sp`` with a guard of 150 ps, run by the ``mismatch`` row with
-       ``samples = 30`` at tt, and met on the schematic. In a run of the same row with the
-       guard at zero, 4 of the 30 samples miss.
+     - ``benches/mismatch.sp`` with a guard of 150 ps passes 30 samples at tt, but the
+       schematic misses D under mismatch at tt and ss, even with D held stable (Master and
+       slave of gd8_dffr_1, section Where the schematic misses D).
    * - D4
      - Thirty samples of the master and hold decks would cost more than the whole signoff
        stage.

@@ -10,9 +10,11 @@ on the schematic, ``cells/gd8_dffr_1.spice``. The cell has no layout yet.
 
 This schematic replaces a first one with 48 devices, two of them narrower than the
 generator can draw. Every device is now at least the contacted minimum width, the
-placement is 41 sites in ordinary columns and 37 with split columns, reset recovers in one edge, and the cell holds its rows under
-mismatch. It still places well above the 28 sites that the area row needs, and C1 is far
-from Eq. (1). Both are explained below.
+placement is 41 sites in ordinary columns and 37 with split columns, and reset recovers in
+one edge. It still places well above the 28 sites that the area row needs, and C1 is far
+from Eq. (1). Worse, Q misses D under mismatch, with heavier loads on Q and Q_N, with
+slower CLK edges and on the first edge after CLK has been held high, at tt and at ss. The
+section Where the schematic misses D gives these cases, and the rest is explained below.
 
 Operation
 ---------
@@ -34,7 +36,9 @@ and Q_N. While CLK is low, XS5 and XS6 precharge S_B and R_B and the latch holds
 
 The sense stage fires late on purpose. In the settled state the master develops its
 swing slowly, because C sits at about 0.57 V at tt and leaves the pair little overdrive,
-and a stage that fired on CLK itself decided on the mismatch between its own devices. Its
+and a stage that fired on CLK itself decided on the mismatch between its own devices. Even
+at CLK_D the master's low side has fallen only a little below VDD, and the stage's own
+mismatch can still outweigh what it sees (section Where the schematic misses D). Its
 outputs are released when CLK rises and float until CLK_D rises. We first held them until
 CLK_D instead, but then a release of RESET_B in that window would let the stage decide
 (see Reset below).
@@ -150,7 +154,7 @@ about 2.9 um.
      - result
    * - C1 as two fingers of 0.77 / 1.5 um
      - 43
-     - meets every row, two sites wider
+     - passes the master, hold and mismatch benches, two sites wider
    * - C1 as one finger of 0.77 / 1.5 um and P5 as one finger of 1.19 um
      - 38
      - captures at tt and ss, but misses in 18 of the 30 mismatch samples
@@ -167,7 +171,7 @@ below, and the mismatch figures from ``signoff sim signoff/gd8.toml mismatch --s
 on a copy of the project holding that schematic. The two-finger C1 went through
 ``signoff sim signoff/gd8.toml master hold mismatch --schematic`` in the same way. The
 placements are the "place:" step of the build. We keep the one-finger C1 of 2.5 um, which
-saves two sites and meets the same rows.
+saves two sites and passes the same benches.
 
 Two things keep the cell above 28 sites. The master needs a C1 of 22 to 24 fF and a wide
 P5 to develop its swing in the settled state at these low widths (section Headroom), and
@@ -313,7 +317,7 @@ decks, run on every flip-flop of the library. Each writes its waveforms to table
 figures that the rows name. Until the Liberty exists, the decks state the timing that it
 will later give.
 
-.. list-table:: Stated timing
+.. list-table:: Stated timing and the conditions it holds at
    :header-rows: 1
    :widths: 40 30 30
 
@@ -335,12 +339,26 @@ will later give.
    * - recovery
      - 350 ps
      - 500 ps
+   * - load
+     - 5 fF on Q, none on Q_N
+     - 5 fF on Q, none on Q_N
+   * - CLK edge
+     - straight ramp, 50 ps from rail to rail, 30 ps from 20% to 80%
+     - as at tt
+   * - D and RESET_B edges
+     - straight ramps, 50 ps from rail to rail
+     - as at tt
 
-The low widths work in the settled state, and 70% of each fails. The high widths let Q
-settle before CLK falls and the sense stage precharges, since the settled clock-to-Q is
-1.48 ns at ss (Results on the schematic).
-Setup and hold pass with margin. The widths and the window come from
-``benches/studies/sweep.py`` on this schematic, and the recovery time from the hold bench.
+The stated timing holds only at the load and edges of the table. A heavier load on Q and
+Q_N, or a slower CLK edge, makes Q miss D at tt and at ss.
+
+The low widths work in a running clock, and 70% of each fails. The first low phase after
+CLK has been held high misses D at the stated low width. The high widths let Q settle
+before CLK falls and the sense stage precharges, since the settled clock-to-Q is 1.48 ns
+at ss (Results on the schematic). Setup and hold pass on nominal devices, but under
+mismatch Q misses D at the stated window and even with D held stable around every edge.
+The widths and the window come from ``benches/studies/sweep.py`` on this schematic, and
+the recovery time from the hold bench.
 
 .. list-table:: Trials of ``sweep.py``; misses from the 20th cycle on for the widths, and after the first cycle of 40 for the window
    :header-rows: 1
@@ -404,7 +422,9 @@ counts capture misses, releases after which Q left its low level by more than a 
 VDD, and releases whose first edge past the recovery time missed D. Its post also prints
 the largest clock-to-Q, so that signoff sees the samples differ. At the bare setup and
 hold, 4 of the 30 samples miss, with up to 8 errors each, in a run of the same row with
-the guard set to zero.
+the guard set to zero. The row passes with the guard although the schematic misses D
+under mismatch, because the capture copy moves D on every cycle and never repeats a bit
+more than twice, and because the row runs at tt alone.
 
 Results on the schematic
 ------------------------
@@ -431,24 +451,24 @@ Results on the schematic
      - 0.177 V
      - -0.185 V
      - met
-   * - ``slave_margin``, trip_margin_V
+   * - ``slave_margin``, trip_margin_V, read as CLK falls
      - at least 0.10 V
      - 0.476 V
      - 0.418 V
      - 0.197 V
-     - met
+     - missed at the decision
    * - ``capture``, capture_errors
      - at most 0
      - 0
      - 0
      - 39
-     - met
+     - met at the benches' load and edges
    * - ``pulse_width_works``, pulse_errors
      - at most 0
      - 0
      - 0
      - 8
-     - met
+     - met in a running clock, missed after CLK is held high
    * - ``pulse_width_tight``, short_pulse_errors
      - at least 1
      - 8
@@ -460,7 +480,7 @@ Results on the schematic
      - 1.6%
      - 1.1%
      - not measured
-     - met
+     - met with D alternating, missed at ss with random data
    * - ``c1_sizing``, c1_eq1_error_pct
      - at most 20%, tt only
      - 221%
@@ -479,12 +499,12 @@ Results on the schematic
      - 0
      -
      - met
-   * - ``mismatch``, errors, 30 samples
+   * - ``mismatch``, errors, 30 samples of the guarded capture copy
      - at most 0 in every sample
      - 0
      -
      -
-     - met
+     - missed, though the guarded copy passes at tt
 
 .. list-table:: Context from the same runs
    :header-rows: 1
@@ -564,21 +584,80 @@ Results on the schematic
      - 0.511 V
      - 0.468 V
 
-Every binding row but ``c1_sizing`` is met on the schematic at tt and ss, and the stretch
-corner is missed, as the plan expects of the slow cold corner.
+On the schematic ``c1_sizing``, ``slave_margin`` and ``mismatch`` are missed.
+``history`` misses at ss with random data, and ``pulse_width_works`` on the first low phase
+after CLK has been held high. The other binding rows are met at tt and ss at the benches'
+load and edges, and the stretch corner is missed, as the plan expects of the slow cold
+corner.
 
 The swing row reads VDD less the low side of M or M_N as CLK falls. That includes the
 pull of the sense stage, which lowers both sides by about a quarter of a volt when it fires
 and leaves the keeper to restore the high side. The difference between M and M_N at that
-moment is 0.27 V at tt and ss, and that is what the slave resolves. The slave's trip level
-is where it still stores a one with M forced below M_N: 60 mV below VDD at tt and 50 mV at
-ss.
+moment is 0.27 V at tt and ss. The slave decided long before, as CLK_D rose, on a smaller
+difference. The slave's trip level is where it still stores a one with M forced
+below M_N, 60 mV below VDD at tt and 50 mV at ss. ``slave_margin`` reads the master's low
+level against it as CLK falls, after the decision, so its figure is no margin of the
+decision. At the decision the margin is under the row's limit at tt and at ss (section
+Where the schematic misses D).
 
-The history row holds because the sense stage fires a fixed delay after CLK, set by
-XD2P. A first version of the delay used a 2 um PMOS with its gate on VSS as a resistor in
-series with a short XD2P. The node between them kept a history of its own, charged in the
-settled state and nearly empty from DC, and in the master bench the DC-start clock-to-Q
-came out 13% longer than the settled one.
+With D alternating, the history row holds because the sense stage fires a fixed delay
+after CLK, set by XD2P. A first version of the delay used a 2 um PMOS with its gate on VSS
+as a resistor in series with a short XD2P. The node between them kept a history of its
+own, charged in the settled state and nearly empty from DC, and in the master bench the
+DC-start clock-to-Q came out 13% longer than the settled one.
+
+Where the schematic misses D
+----------------------------
+
+The benches drive D, CLK and RESET_B with the ideal ramps of the stated timing table and
+load Q alone. Driven and loaded as in a block, each input through a gd8_inv_1 and each
+output into a gd8_inv_1 input, the schematic misses D in the cases below. Each case is
+seen at tt and at ss unless it names one corner, and the stated setup, hold and widths
+apply unless it says otherwise.
+
+.. list-table:: Cases in which Q misses D on the schematic
+   :header-rows: 1
+   :widths: 20 60 20
+
+   * - case
+     - what happens
+     - rows
+   * - mismatch
+     - With the kit's mismatch, Q misses D in some samples at the stated setup and hold.
+       It also misses in some samples whose D changes only in the middle of the CLK low
+       phase, well clear of every edge. From some cycle on, such a sample misses every one,
+       or every zero, to the end of the run. A sharp CLK ramp in place of the inverter does
+       not cure the samples tried.
+     - ``mismatch``, ``slave_margin``
+   * - load on Q and Q_N
+     - A few fanouts and some wire on each of Q and Q_N make Q miss D on many cycles. A
+       much longer CLK high phase misses as often, so the latch keeps the old value rather
+       than switching late. A larger load on Q alone does the same.
+     - ``capture``
+   * - slower CLK edge
+     - A CLK edge somewhat slower than the benches' ramp makes Q miss D, and so does a
+       gd8_inv_1 that drives CLK through a short clock wire.
+     - ``capture``
+   * - CLK held high
+     - After CLK has been held high for a long time, with D toggling and Q correct, the
+       first rising edge after a low phase of the stated width misses D, and a longer low
+       phase stores it. Node C keeps rising while CLK is high, so after a long high phase
+       P5 starts the low phase from a higher level than in a running clock.
+     - ``pulse_width_works``
+   * - random data
+     - With random data at ss, the settled clock-to-Q of a one depends on the two bits
+       before it, and against the first edge after a release of reset the settled
+       clock-to-Q spreads past the row's limit. With D alternating, as in the master
+       bench, the row holds.
+     - ``history``
+
+The mismatch and load cases come from the slave's decision. The sense stage decides as
+CLK_D rises, when the master's low side has fallen only a little below VDD and its two
+sides are closer than they are as CLK falls. On nominal devices a DC offset in
+series with one sense input, smaller than the ``slave_margin`` limit, already makes Q miss
+D, and the mismatch samples show that the stage's own offset is often larger. S_B and R_B
+drive the NAND latch that is also the output, so a load on Q and Q_N weighs on the same
+small decision.
 
 Against the previous schematic and the kit
 ------------------------------------------
@@ -648,3 +727,6 @@ threshold, and none of them let a C1 near Eq. (1) capture at ss.
 The slow cold corner misses by 0.16 V, and Q misses D on half of the cycles there. It
 would need a lower threshold in the pair or a floor well below the 0.54 V that P5 reaches
 at -40 C.
+
+The cases of the section Where the schematic misses D are missed as well, and no change
+to the circuit has been tried for them yet.
