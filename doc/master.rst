@@ -36,9 +36,8 @@ and Q_N. While CLK is low, XS5 and XS6 precharge S_B and R_B and the latch holds
 
 The sense stage fires late on purpose. In the settled state the master develops its
 swing slowly, because C sits at about 0.57 V at tt and leaves the pair little overdrive,
-and a stage that fired on CLK itself decided on the mismatch between its own devices. Even
-at CLK_D the master's low side has fallen only a little below VDD, and the stage's own
-mismatch can still outweigh what it sees (section Where the schematic misses D). Its
+and a stage that fired on CLK itself decided on the mismatch between its own devices. At
+CLK_D it can still do so (section Where the schematic misses D). Its
 outputs are released when CLK rises and float until CLK_D rises. We first held them until
 CLK_D instead, but then a release of RESET_B in that window would let the stage decide
 (see Reset below).
@@ -349,8 +348,8 @@ will later give.
      - straight ramps, 50 ps from rail to rail
      - as at tt
 
-The stated timing holds only at the load and edges of the table. A heavier load on Q and
-Q_N, or a slower CLK edge, makes Q miss D at tt and at ss.
+The load and edges are those of the three decks, and the stated timing holds only at
+them. A heavier load on Q and Q_N, or a slower CLK edge, makes Q miss D at tt and at ss.
 
 The low widths work in a running clock, and 70% of each fails. The first low phase after
 CLK has been held high misses D at the stated low width. The high widths let Q settle
@@ -593,12 +592,11 @@ corner.
 The swing row reads VDD less the low side of M or M_N as CLK falls. That includes the
 pull of the sense stage, which lowers both sides by about a quarter of a volt when it fires
 and leaves the keeper to restore the high side. The difference between M and M_N at that
-moment is 0.27 V at tt and ss. The slave decided long before, as CLK_D rose, on a smaller
-difference. The slave's trip level is where it still stores a one with M forced
-below M_N, 60 mV below VDD at tt and 50 mV at ss. ``slave_margin`` reads the master's low
-level against it as CLK falls, after the decision, so its figure is no margin of the
-decision. At the decision the margin is under the row's limit at tt and at ss (section
-Where the schematic misses D).
+moment is 0.27 V at tt and ss. The slave's trip level is where it still stores a one with
+M forced below M_N, 60 mV below VDD at tt and 50 mV at ss. ``slave_margin`` reads the
+master's low level against it as CLK falls, long after the sense stage decided as CLK_D
+rose, so its figure is no margin of the decision. At the decision the margin is under the
+row's limit at tt and at ss (section Where the schematic misses D).
 
 With D alternating, the history row holds because the sense stage fires a fixed delay
 after CLK, set by XD2P. A first version of the delay used a 2 um PMOS with its gate on VSS
